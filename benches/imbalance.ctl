@@ -1,0 +1,14 @@
+* IMBALANCE FROM THE ELECTRODE CURRENT
+* Needs the ammeter vamm in series with ELEC (positive out of the channel) and the
+* anodic phase signal xdut.anod_a. Every window opens at the anodic edge.
+.control
+run
+meas tran t_anod when v(xdut.anod_a)=0.9 rise=1
+meas tran q_cath integ i(vamm) from=0 to=$&t_anod
+meas tran q_anod integ i(vamm) from=$&t_anod
+let qc_nc = -q_cath*1e9
+let qa_nc = q_anod*1e9
+let imbalance_signed_pct = 100*(qa_nc - qc_nc)/qc_nc
+let imbalance_pct = abs(imbalance_signed_pct)
+print qc_nc qa_nc imbalance_signed_pct imbalance_pct
+.endc

@@ -9,6 +9,7 @@ Quiescent current of the channel in idle with the clock running
 .include ../spice/drocal_channel.spice
 .param vdd=1.8 vhv=5.0
 .param code=63 cw=20 ipd=5 tmo=4 t_start=1 ripple_pp=0 ripple_delay=0
+.include channel_pins.inc
 .include channel.inc
 
 * START never comes, so the channel stays in idle with the integrator reset.

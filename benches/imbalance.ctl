@@ -11,4 +11,5 @@ let qa_nc = q_anod*1e9
 let imbalance_signed_pct = 100*(qa_nc - qc_nc)/qc_nc
 let imbalance_pct = abs(imbalance_signed_pct)
 print qc_nc qa_nc imbalance_signed_pct imbalance_pct
+quit
 .endc

@@ -9,6 +9,7 @@ Full-scale biphasic pulse of 20 us a phase
 .include ../spice/drocal_channel.spice
 .param vdd=1.8 vhv=5.0
 .param code=63 cw=20 ipd=5 tmo=4 t_start=1.2u ripple_pp=0 ripple_delay=0
+.include channel_pins.inc
 .include channel.inc
 
 .save i(vamm) v(xdut.cath_a) v(xdut.anod_a) v(xdut.vx) v(xdut.stop_latch)

@@ -1,4 +1,4 @@
-Imbalance shift under a 100 mVpp 1 MHz square ripple on VDD
+Full-scale pulse of 20 us a phase with a square ripple on VDD
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/drocal_bias.spice
 .include ../spice/drocal_outstage.spice
@@ -11,10 +11,10 @@ Imbalance shift under a 100 mVpp 1 MHz square ripple on VDD
 .param code=63 cw=20 ipd=5 tmo=4 t_start=1.2u
 .param ripple_phase=0 ripple_step=0 ripple_pp=0
 .param ripple_delay={ripple_phase*1u + ripple_step*25n}
+.include channel_pins.inc
 .include channel.inc
 
 .save i(vamm) v(xdut.anod_a)
 .tran 10n {3.5u + (2*cw + ipd + 4)*1u}
-
-.include ripple.ctl
+.include imbalance.ctl
 .end

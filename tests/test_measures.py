@@ -47,29 +47,3 @@ def test_imbalance_without_anodic_edge_fails(tmp_path):
     figures, failed, log = run_case(tmp_path, "imbalance_known.sp", anod_edge="80u")
     assert "t_anod" in failed
     assert "imbalance_pct" not in figures, log
-
-
-# RIPPLE SHIFT
-
-def test_ripple_worst_step(tmp_path):
-    figures, failed, _ = run_case(tmp_path, "ripple_known.sp")
-    assert not failed
-    assert figures["imbalance_shift_pp"][-1] == pytest.approx(0.3, abs=0.002)
-
-
-def test_ripple_worst_step_reversed_order(tmp_path):
-    figures, _, _ = run_case(tmp_path, "ripple_known.sp", w0=0, w1=0.05, w2=0.2, w3=-0.3, w4=0.1)
-    assert figures["imbalance_shift_pp"][-1] == pytest.approx(0.3, abs=0.002)
-
-
-def test_ripple_shift_across_sign_change(tmp_path):
-    """+0.3 % without ripple and -0.3 % with it is a shift of 0.6 pp, not 0."""
-    figures, _, _ = run_case(tmp_path, "ripple_known.sp", base_pct=0.3, w0=-0.6, w1=0, w2=0, w3=0, w4=0)
-    assert figures["base_signed_pct"][-1] == pytest.approx(0.3, abs=0.002)
-    assert figures["imbalance_shift_pp"][-1] == pytest.approx(0.6, abs=0.002)
-
-
-def test_ripple_without_anodic_edge_fails(tmp_path):
-    figures, failed, log = run_case(tmp_path, "ripple_known.sp", anod_edge="80u")
-    assert "t_anod" in failed
-    assert "imbalance_shift_pp" not in figures, log

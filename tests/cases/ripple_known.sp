@@ -1,5 +1,5 @@
-Ripple shift measurement on pulses of known charge
-.param base_pct=0 ripple_pp=0 ripple_step=0 anod_edge=25u
+Pulse of known charge whose anodic part moves with the ripple step
+.param ripple_phase=0 ripple_step=0 ripple_pp=0 base_pct=0 anod_edge=25u
 .param w0=0.1 w1=-0.3 w2=0.2 w3=0.05 w4=0
 .param shift_pct={(ripple_pp/0.1)*(w0*(ripple_step==0) + w1*(ripple_step==1) + w2*(ripple_step==2) + w3*(ripple_step==3) + w4*(ripple_step==4))}
 .param anod_ma={1 + (base_pct + shift_pct)/100}
@@ -14,5 +14,5 @@ xdut elec fake_channel
 vamm elec e0 0
 rload e0 0 1k
 .tran 10n 55u
-.include ../../benches/ripple.ctl
+.include ../../benches/imbalance.ctl
 .end

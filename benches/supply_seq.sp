@@ -1,0 +1,80 @@
+Supply sequencing of the channel, both ramp orders and VDD absent
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/drocal_bias.spice
+.include ../spice/drocal_outstage.spice
+.include ../spice/drocal_integrator.spice
+.include ../spice/drocal_th.spice
+.include ../spice/drocal_comp.spice
+.include ../spice/drocal_ctl.spice
+.include ../spice/drocal_channel.spice
+.param vdd=1.8 vhv=5.0
+.param code=63 cw=20 ipd=5 tmo=4
+.options klu
+.param supply_order=1
+.param vdd_on={supply_order == 1 ? 40u : 5u} vhv_on={supply_order == 1 ? 5u : 40u}
+
+* SUPPLIES
+* Order 1: VHV at 5 us, VDD at 40 us, so VDD is absent from 15 to 40 us.
+* Order 2: VDD first, then VHV.
+vvdd vdd_src 0 pwl(0 0 {vdd_on} 0 {vdd_on+10u} {vdd})
+rvdd vdd_src vdd 0.5
+vvhv vhv_src 0 pwl(0 0 {vhv_on} 0 {vhv_on+10u} {vhv})
+rvhv vhv_src vhv 0.5
+
+* ELECTRODE MODEL
+vamm elec e_tissue 0
+rt e_tissue e_interface 1k
+re e_interface e_return 10k
+ce e_interface e_return 100n
+rbench e_return e_mid 100
+vmid e_mid 0 pwl(0 0 {vhv_on} 0 {vhv_on+10u} {vhv/2})
+
+* PIN DRIVERS
+* RST_N is held low until both supplies are up, as a power-on reset does.
+vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk clk_src clk 1k
+vrstn rstn_src 0 pwl(0 0 58u 0 58.005u {vdd})
+rrstn rstn_src rst_n 1k
+vlow low 0 0
+vhigh high 0 {vdd}
+
+xdut vdd 0 vhv elec clk rst_n low low
++ high high high high high high
++ low low high low high low low low
++ high low high low low low low low
++ low low high low low low low low
++ busy stopped timeout refused aw0 aw1 aw2 aw3 aw4 aw5 aw6 aw7
++ drocal_channel
+
+.save i(vamm) v(vdd) v(vhv) v(xdut.sum) v(xdut.dump) v(xdut.vx) v(xdut.vh) v(xdut.vref)
++ v(xdut.snk5) v(xdut.src5) v(xdut.srcb5) v(xdut.snkb5)
+.tran 20n 62u
+
+* LOW-VOLTAGE NETS
+* The nets that join the 1.8 V blocks to the output stage, and VDD. START stays low,
+* so the output stage must stay off through both orders.
+.control
+run
+let elec_abs = abs(i(vamm))
+meas tran i_peak max elec_abs
+meas tran sum_max max v(xdut.sum)
+meas tran dump_max max v(xdut.dump)
+meas tran vx_max max v(xdut.vx)
+meas tran vh_max max v(xdut.vh)
+meas tran vref_max max v(xdut.vref)
+meas tran snk_max max v(xdut.snk5)
+meas tran snkb_max max v(xdut.snkb5)
+meas tran src_max max v(xdut.src5)
+meas tran srcb_max max v(xdut.srcb5)
+meas tran vdd_max max v(vdd)
+let lv_voltage_max_v = sum_max
+foreach net dump_max vx_max vh_max vref_max snk_max snkb_max src_max srcb_max vdd_max
+  if $net > lv_voltage_max_v
+    let lv_voltage_max_v = $net
+  end
+end
+let elec_current_max_ua = i_peak*1e6
+print elec_current_max_ua lv_voltage_max_v
+quit
+.endc
+.end

@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the
+requirements and the plan, working concrete cases by hand. We keep each finding here
+with the fix taken and the bench or run that covers it. Benches are in ``benches/`` and
+run through ``signoff sim signoff/drocal.toml BENCH --corner C``. A finding whose
+covering run is not built yet says so, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An untrimmed beta multiplier goes as T/R or 1/(uCox R^2), so full scale spreads
+       from about 0.7 to 2.0 mA over corners and temperature.
+     - serious
+     - A PTAT and a CTAT current are summed into the LSB reference so that it is flat
+       from 0 to 70 C. Only the sheet spread is left, bounding full scale to 0.85 to
+       1.17 mA. Every headroom budget is taken at 1.17 mA.
+     - ``bias_dc`` (``fullscale_ma``) at tt, ss and ff and at 0 and 70 C
+   * - 2
+     - Compliance checked at the slow corner and without the 100 Ohm bench source, where
+       the current is lowest. At ff, 70 C, 4.5 V the electrode ends 0.17 V from the rail.
+     - serious
+     - 0.4 V compliance at 1.17 mA for main legs and replicas, with the bench source in
+       the headroom count.
+     - ``droop`` (``droop_pct``, ``compliance_v``) at every corner. The ff, 70 C, 4.5 V
+       crossing is not a configured corner and is not run yet.
+   * - 3
+     - A 50 to 60 pF capacitor swings 1.2 to 1.5 V at ff for 50 us, VX clips, the sink
+       replica drops out and charge goes unrecorded.
+     - serious
+     - VX runs from 0.6 V to VDD - 0.2 V on a 72 pF MIM array sized at 1.17 uA and the
+       low MIM corner. Comparator offset sigma tightened to 1.5 mV.
+     - ``pulse_fs_50us`` (``vx_peak_v``) at every corner, ``th_pedestal`` (``vx_peak_v``
+       at 1.17 uA for 50 us)
+   * - 4
+     - The sink replica drains into SUM at 0.5 V with the main leg's compliance and is
+       in triode at ff, so kn falls and the anodic phase ends early.
+     - serious
+     - Replicas on their own cascode bias with 0.4 V compliance, SUM at a flat 0.6 V
+       VREF.
+     - ``copy_ratio`` (``kn``, ``kp``, ``kp_kn_err_pct``) with SUM at 0.6 V
+   * - 5
+     - Replicas switched at their cascode gate release 150 to 350 pC (at the electrode)
+       into SUM at every edge, 0.8 to 1.7 % of a 1 mA, 20 us pulse.
+     - serious
+     - Replica ladders always conduct and are steered above their cascode between SUM
+       and a dump node near VREF, on the same edge as the main cascode switch.
+     - ``edge_charge`` (``edge_charge_fc``). The model's edge term is not built yet.
+   * - 6
+     - Finite OTA Gm leaves C Ia/Gm at the trip when VH is referred to VSS, 0.9 to
+       1.8 % at 20 us.
+     - serious
+     - The hold capacitor is returned to SUM, so the comparator sees the integrating
+       capacitor's own voltage. Only SUM's own capacitance is left.
+     - ``pulse_fs_20us`` at tt. The model's Gm term is not built yet.
+   * - 7
+     - A short unit and a 25-unit string differ in velocity saturation, so kp/kn - 1 is
+       near 0.8 % at 2.2 um.
+     - serious
+     - Units at least 4 um long, the P unit about half the N length, kn and kp proven
+       on a DC bench over corners and temperature.
+     - ``copy_ratio`` at tt, ss, ff and at 0 and 70 C
+   * - 8
+     - RST_N in mid-pulse returns to idle and leaves up to the whole cathodic charge on
+       the electrode.
+     - serious
+     - ABORT ends the cathodic phase and still balances. RST_N is the power-on reset,
+       and the datasheet says that it abandons a pulse.
+     - Sequencer bench case (not built yet). The channel run with ABORT is not built yet.
+   * - 9
+     - CODE is live during the pulse. Written in the gap or the anodic phase, it leaves
+       most of the charge.
+     - serious
+     - CODE is registered at START and held until idle.
+     - ``bit_weights`` changes CODE at every pulse boundary. Sequencer bench case (not
+       built yet).
+   * - 10
+     - The device sinking IREF_P and the source cascode bias sit up to 4.5 V, and would
+       be 1.8 V devices in a 1.8 V bias block.
+     - serious
+     - Every device that can reach VHV is a g5v0d10v5 device. Bias currents into the
+       5 V domain stop when VDD is absent.
+     - ``supply_seq`` (``elec_current_max_ua``, ``lv_voltage_max_v``), both ramp
+       orders and VDD absent
+   * - 11
+     - The longest run is about 110 us and the drawn stage holds about 13,000 units.
+     - minor
+     - Ladder replicas, parallel units merged into one device each, runs end soon after
+       STOPPED, a 5-clock gap.
+     - CPU time of ``pulse_fs_50us`` and of CI in the README
+   * - 12
+     - At code 0 the sign of VX - VH at the anodic start is the comparator offset, so
+       half the parts run to timeout.
+     - minor
+     - Code 0 or CW 0 skips the pulse and reports AW = 0. The stop latch is cleared
+       while ANOD is low and armed by its rising edge.
+     - Sequencer bench case (not built yet)
+   * - 13
+     - In idle VX equals VH, so STOP can rest at mid-rail and the next gate draws
+       crowbar current.
+     - minor
+     - The comparator holds STOP low while EN is low.
+     - ``idle`` (``stop_max_v``, ``iq_vdd_ua``), ``comp_delay``
+   * - 14
+     - CODE x CW can exceed what the integrator holds, and TMO below CW cuts the anodic
+       phase short.
+     - minor
+     - Pulses over 63 x 50 LSB-us are refused and flagged, and the timeout is CW + TMO.
+     - Sequencer bench case (not built yet)
+   * - 15
+     - STOP within the synchronizer delay of the timeout is reported as a timeout.
+     - minor
+     - The sequencer reads the stop latch state, not STOP.
+     - Sequencer bench case (not built yet)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A stale STOPPED from the previous pulse ends the next anodic phase after one
+       clock, because the latch has no reset.
+     - serious
+     - The latch state that the sequencer reads is ANOD and the latch, so it is low
+       whenever ANOD is low, and the latch is held clear while ANOD is low.
+     - ``two_pulse`` (``imbalance2_pct``), ``ctl_stop`` (``stopped_early_max``)
+   * - 2
+     - Only code 63 runs on transistors, so a bit wired to the wrong weight in one
+       replica passes every row.
+     - serious
+     - Each bit alone is run through CODE, and its balance and main current are checked
+       against its weight.
+     - ``bit_weights`` (``bit_imbalance_max_pct``, ``bit_weight_error_max_pct``)
+   * - 3
+     - The 125 ns ripple phase grid is coarser than the 100 ns that 0.5 pp is at 20 us,
+       so a disturbance can fall between grid points.
+     - serious
+     - Each of the eight phase points also runs four steps of 25 ns after it, and the
+       worst shift is printed.
+     - ``ripple``, and the known-answer case ``tests/cases/ripple_known.sp``
+   * - 4
+     - The blocks are drawn and extracted apart, so SUM, VX and VH would run between
+       them with no wire capacitance or coupling.
+     - serious
+     - Estimated loads and couplings stay on the nets between blocks in the channel
+       netlist. The core is to be drawn and extracted as one cell.
+     - Wire estimates in the channel netlist. The drawn core is not built yet.
+   * - 5
+     - Subtracting imbalance magnitudes hides a change of sign.
+     - minor
+     - The ripple shift and the model error are computed from signed (Qa - Qc) / Qc.
+     - ``tests/cases/ripple_known.sp`` (a +0.3 % to -0.3 % change reads 0.6 pp). The
+       model is not built yet.

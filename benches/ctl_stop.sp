@@ -33,9 +33,12 @@ c_srchb5 srchb5 0 50f
 c_stopped stopped 0 10f
 
 .tran 0.1n 8u
-.meas tran stop_to_src_ns trig v(stop) val={vdd/2} rise=1 targ v(src5) val={vdd/2} fall=1
-.meas tran stop_to_srch_ns trig v(stop) val={vdd/2} rise=1 targ v(srch5) val={vhv/2} fall=1
-.meas tran srch_on_ns trig v(anod) val={vdd/2} rise=1 targ v(srch5) val={vhv/2} rise=1
+.meas tran stop_to_src trig v(stop) val={vdd/2} rise=1 targ v(src5) val={vdd/2} fall=1
+.meas tran stop_to_src_ns param='stop_to_src*1e9'
+.meas tran stop_to_srch trig v(stop) val={vdd/2} rise=1 targ v(srch5) val={vhv/2} fall=1
+.meas tran stop_to_srch_ns param='stop_to_srch*1e9'
+.meas tran srch_on trig v(anod) val={vdd/2} rise=1 targ v(srch5) val={vhv/2} rise=1
+.meas tran srch_on_ns param='srch_on*1e9'
 .meas tran stopped_early_max max v(stopped) from=0 to=2.9u
 .meas tran stopped_late_v find v(stopped) at=5.9u
 .meas tran stopped_after_v find v(stopped) at=7.5u

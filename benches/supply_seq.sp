@@ -46,35 +46,34 @@ xdut vdd 0 vhv elec clk rst_n low low
 + busy stopped timeout refused aw0 aw1 aw2 aw3 aw4 aw5 aw6 aw7
 + drocal_channel
 
-.save i(vamm) v(vdd) v(vhv) v(xdut.sum) v(xdut.dump) v(xdut.vx) v(xdut.vh) v(xdut.vref)
+* ELECTRODE CURRENT
+* The electrode returns to vhv/2, so while VHV ramps it charges the electrode node's
+* capacitance. That current is judged apart, against less than one LSB, and the
+* conduction limit holds everywhere else, the VDD ramp and VDD absent included.
+belec_abs elec_abs 0 v=abs(i(vamm))
+
+.save i(vamm) v(elec_abs) v(vdd) v(vhv) v(xdut.sum) v(xdut.dump) v(xdut.vx) v(xdut.vh) v(xdut.vref)
 + v(xdut.snk5) v(xdut.src5) v(xdut.srcb5) v(xdut.snkb5)
 .tran 20n 62u
+
+.meas tran i_before max v(elec_abs) from=0 to={vhv_on}
+.meas tran i_ramp max v(elec_abs) from={vhv_on} to={vhv_on+11u}
+.meas tran i_after max v(elec_abs) from={vhv_on+11u} to=62u
+.meas tran elec_current_max_ua param='max(i_before, i_after)*1e6'
+.meas tran elec_ramp_current_max_ua param='i_ramp*1e6'
 
 * LOW-VOLTAGE NETS
 * The nets that join the 1.8 V blocks to the output stage, and VDD. START stays low,
 * so the output stage must stay off through both orders.
-.control
-run
-let elec_abs = abs(i(vamm))
-meas tran i_peak max elec_abs
-meas tran sum_max max v(xdut.sum)
-meas tran dump_max max v(xdut.dump)
-meas tran vx_max max v(xdut.vx)
-meas tran vh_max max v(xdut.vh)
-meas tran vref_max max v(xdut.vref)
-meas tran snk_max max v(xdut.snk5)
-meas tran snkb_max max v(xdut.snkb5)
-meas tran src_max max v(xdut.src5)
-meas tran srcb_max max v(xdut.srcb5)
-meas tran vdd_max max v(vdd)
-let lv_voltage_max_v = sum_max
-foreach net dump_max vx_max vh_max vref_max snk_max snkb_max src_max srcb_max vdd_max
-  if $net > lv_voltage_max_v
-    let lv_voltage_max_v = $net
-  end
-end
-let elec_current_max_ua = i_peak*1e6
-print elec_current_max_ua lv_voltage_max_v
-quit
-.endc
+.meas tran sum_max max v(xdut.sum)
+.meas tran dump_max max v(xdut.dump)
+.meas tran vx_max max v(xdut.vx)
+.meas tran vh_max max v(xdut.vh)
+.meas tran vref_max max v(xdut.vref)
+.meas tran snk_max max v(xdut.snk5)
+.meas tran snkb_max max v(xdut.snkb5)
+.meas tran src_max max v(xdut.src5)
+.meas tran srcb_max max v(xdut.srcb5)
+.meas tran vdd_max max v(vdd)
+.meas tran lv_voltage_max_v param='max(max(max(sum_max, dump_max), max(vx_max, vh_max)), max(max(vref_max, snk_max), max(max(snkb_max, src_max), max(srcb_max, vdd_max))))'
 .end

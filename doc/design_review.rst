@@ -170,3 +170,56 @@ Second review
      - The ripple shift and the model error are computed from signed (Qa - Qc) / Qc.
      - ``tests/cases/ripple_known.sp`` (a +0.3 % to -0.3 % change reads 0.6 pp). The
        model is not built yet.
+
+Review of the changed source replica
+------------------------------------
+
+The source replica was changed in design from a P ladder to a 40:1 P copy, the same N
+ladder as the sink replica and a 1:1 LVT mirror on VDD into SUM, so that the ladder's
+error cancels in kp/kn. A reviewer with no part in the change worked cases on it by hand
+from the kit's model cards, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Mismatch of the added chain, mostly the LVT mirror on VDD (matching constant
+       10.9 mV um over 32 um2), is 6.5 % sigma at bit 0 and 0.82 % at full scale,
+       against 0.3 % a side in the plan.
+     - serious
+     - Not fixed yet. Suggested: pfet_01v8 mirrors of 55 um2 or more with a wide-swing
+       cascode bias, and a 10:1 copy with four diode units.
+     - ``pulse_fs_20us`` mismatch row, pending. The measured spread is larger than the
+       chain explains, see the comparator below.
+   * - 2
+     - The bit 5 source steering switch (w = 0.5 um, gate at VDD, source at SUM) has
+       about 66 mV of overdrive at ss, 0 C, 1.71 V and saturates near 0.45 to 0.5 uA,
+       against 0.36 to 0.49 uA needed. The estimate is uncertain by 50 mV of Vth.
+     - serious if confirmed
+     - Not fixed yet. Suggested: scale the steering pair with the bit and recheck the
+       edge charge.
+     - ``copy_ratio`` at ss and ``pulse_fs_20us`` at ss. Not run at the ss crossing with
+       low-resistance passives.
+   * - 3
+     - The plan turns comparator volts into charge at kp = 1000 (72 pC/mV). At 1206 it is
+       87 pC/mV, so every comparator and hold term in the budget grows by a fifth.
+     - minor
+     - The budget is to be redone at kp = 1206 with the model.
+     - ``ripple``, and the model once it is built
+
+Mismatch run
+------------
+
+The first mismatch run of ``pulse_fs_20us`` gave a sigma near 2.9 % and a worst of
+-6.1 % over 20 samples at tt. A 20-seed run of ``comp_delay`` shows why. The
+comparator's offset lies outside the bench's window of +-4.4 mV in 9 samples, and its
+delay moves by up to 1.3 us on the 14 mV/us ramp, so its offset sigma is several mV
+against the 1.5 mV in the plan. Its stages are diode loaded, with a gain of about 2.3
+each, so the second and third stages add to the first stage's offset. This is open and
+stands in ``signoff/pending``.

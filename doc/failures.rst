@@ -40,6 +40,54 @@ Integrator, hold and comparator
 - **Measure window from another measure.** ngspice rejects ``.meas ... at=<measure>`` at
   parse time. The comparator bench uses ``find ... when`` instead.
 
+Output stage
+------------
+
+- **P and N ladders did not track.** The kit model smooths Vds (delta of 0.0246 for N and
+  0.01 for P), so a 25-stage ladder carries 10 to 20 % less than 1/25 of a unit, and a P
+  ladder drifts 2 to 4 % against an N ladder from 0 to 70 C. No P and N geometry with
+  usable compliance brought kp/kn within about 2.4 %. Fixed by copying each source leg
+  40:1 in P units and dividing it through an N ladder built like the sink replica, then
+  through a 1:1 mirror on VDD into SUM, so the ladder error cancels in kp/kn. kn and kp
+  are near 1206 instead of 1000 as a result.
+- **Impact ionization in the chain's N cascode.** With 3.5 V across it, it cost 0.5 to
+  1 % of kp. Fixed by moving the mirror to VDD.
+- **P copy cascode with 4 V across it.** Impact ionization and GIDL added 0.18 % at ff.
+  Fixed with a second P device, gate on VDD, that splits the drop.
+- **DIBL in the VDD mirror.** LVT devices at L = 2 um added 1.5 % at ff. Fixed with
+  L = 8 um and 4 um.
+- **Standard 1.8 V PMOS stack starved the ladder cascode at ss.** It needed about 0.9 V
+  a device. Fixed with LVT devices.
+- **Gate-line kick on main turn-on.** Turning a main leg on at its cascode gate kicked
+  the shared bottom gate line by about 60 mV, which doubled the current and took over
+  20 us to recover. Fixed with a follower loop on each reference and a MIM capacitor a
+  bit, driven from an inverter on that bit's control, that kicks the line back.
+- **Slow recovery of the switched cascode-gate bias.** The follower's gate was pulled
+  down through its Cgs. Fixed with MIM capacitors on the ICAS_N and ICAS_P nodes and
+  stronger followers.
+- **Short cascodes on small units.** L = 0.65 um cost up to 0.6 % of kp/kn at the
+  compliance limit. Fixed with L = 1 um and wider units.
+- **Copy-ratio bench took 3.5 minutes.** The unbiased off-state copies converged badly.
+  Fixed with 1 GOhm bench ties on their bias pins, 35 s.
+
+Channel
+-------
+
+- **The sequencer ran once per ngspice process.** Icarus under d_cosim prints "This VVP
+  simulation has already run and can not be reused" for a second analysis in the same
+  process. ngspice in batch mode also runs the netlist's analysis again after a control
+  block, so every control block that runs its own analysis ends in ``quit``, and
+  benches that need several runs (``ripple``) start one ngspice process a run from
+  ``benches/ripple.py``. ``supply_seq`` takes its ramp order as a parameter instead of
+  a second run.
+- **VX peak read the supply.** The operating point starts VX at VDD before the reset
+  switch closes, so ``vx_peak_v`` read 1.8 V at 1 ns. The peak is now taken after 1 us.
+- **A control-section measure took no expression.** ``meas tran max abs(i(vamm))`` found
+  no vector. The magnitude is taken into a vector first.
+- **Simulation time.** A 20 us pulse took 3 minutes from schematics with the output stage
+  of 502 devices. KLU in the channel benches cut it by about a quarter with the same
+  result to ten digits. It is set in the channel harness only, since it breaks .noise.
+
 Control and sequencer
 ---------------------
 
@@ -60,3 +108,25 @@ Benches
   zero and was printed even when no measure had found its event. Found by the missing-edge
   case in ``tests/test_measures.py``. Fixed by counting the runs whose measures all
   completed and printing the figure only when all six did.
+- **Control delays printed in seconds.** ``ctl_stop`` printed ``trig``/``targ`` results in
+  seconds under names ending in ``_ns``, and signoff refused the figure. Fixed with
+  ``param`` measures that scale to ns.
+- **Supply ramp read as conduction.** ``supply_seq`` read 2.1 to 3.9 uA at the electrode
+  while VHV ramped. The electrode returns to vhv/2, so the ramp charges the electrode
+  node's capacitance. The ramp window is now judged apart against less than one LSB,
+  and the 1 uA conduction limit holds everywhere else.
+
+Open
+----
+
+- **Mismatch imbalance.** The first 20-sample run of ``pulse_fs_20us`` at tt reached
+  -6.1 % against 4 %, with a sigma near 2.9 %. A 20-seed run of ``comp_delay`` put 9
+  samples outside its +-4.4 mV window, so the comparator's offset sigma is several mV
+  against the 1.5 mV in the plan. Its three diode-loaded stages have a gain near 2.3
+  each, so the later stages add to the input pair's offset. The source replica's mirror
+  on VDD adds about 0.8 % sigma at full scale by hand estimate. No attempt to close it is
+  recorded yet.
+- **Electrode current during the VDD ramp.** With VHV up, the electrode carries a 1.77 uA
+  peak at 43.9 us while VDD ramps from 40 to 50 us, against the project's own 1 uA row.
+  Its path is not traced yet.
+

@@ -34,7 +34,7 @@ there. The output stage runs from 4.5 to 5.5 V and the rest from 1.71 to 1.89 V,
 | Block | File | Supply | Contents |
 |---|---|---|---|
 | drocal_bias | spice/drocal_bias.spice | 1.8 V, 5 V outputs | Beta multiplier with start-up, PTAT plus CTAT LSB reference, 5 V current outputs, VREF, replica dump follower |
-| drocal_outstage | spice/drocal_outstage.spice | 5 V | Wide-swing cascode sink and source, binary main legs switched at their cascode gates, always-on replica ladders steered between SUM and DUMP |
+| drocal_outstage | spice/drocal_outstage.spice | 5 V | Wide-swing cascode sink and source, binary main legs switched at their cascode gates, always-on replicas steered between SUM and DUMP. The source replica copies its leg 40:1 in P units and divides it through an N ladder built like the sink replica's, then reaches SUM through a mirror on VDD, so kn and kp are both near 1206 |
 | drocal_integrator | spice/drocal_integrator.spice | 1.8 V | Current-mirror OTA with LVT PMOS inputs, 72.7 pF cap_mim_m3_1 array, reset switch |
 | drocal_th | spice/drocal_th.spice | 1.8 V | Transmission gate with half-size dummies, 1.96 pF hold capacitor returned to SUM |
 | drocal_comp | spice/drocal_comp.spice | 1.8 V | Continuous-time comparator, STOP held low outside the anodic phase |
@@ -46,7 +46,50 @@ the nets between blocks until the core is drawn.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with estimated wire loads, and none yet from
+an extracted layout. "Full run" is `signoff run signoff/drocal.toml` on this tree, and
+"sim" is `signoff sim signoff/drocal.toml BENCH --corner C`, for the two benches mended
+after the full run. The corners are tt (1.8 V, 5 V, 27 C), ss (1.71 V, 4.5 V, 0 C, high
+R and C) and ff (1.89 V, 5.5 V, 70 C, low R and C).
+
+| Row | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| Imbalance, 1 mA for 20 us, typical | at most 1 % | 0.143 % | tt | full run, pulse_fs_20us |
+| Imbalance, full scale for 20 us | at most 2.5 % | 0.570 % | worst of tt, ss, ff (ss) | full run, pulse_fs_20us |
+| Imbalance, worst of 20 mismatch samples | at most 4 % | 6.11 %, not met | tt | full run, pulse_fs_20us |
+| Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.106 pp | tt, worst of 8 phases with 25 ns steps | full run, ripple |
+| Main function, full scale for 50 us, typical | at most 1 % | 0.040 % | tt | full run, pulse_fs_50us |
+| Main function, full scale for 50 us | at most 2.5 % | 0.283 % | worst of tt, ss, ff (ss) | full run, pulse_fs_50us |
+| Droop, full scale over 50 us | at most 2 % (1 % stretch) | 0.304 % | worst of tt, ss, ff (ff) | full run, droop |
+| Integrator phase margin | at least 55 deg | 87.2 deg | worst of tt, ss, ff (ss) | full run, integrator_pm |
+| Bias start-up, 1 us and 100 us ramps | started | started | tt, ss, ff | full run, bias_startup |
+| VDD quiescent current | at most 80 uA | 51.3 uA | tt | full run, idle |
+| VHV quiescent current | none | 229 uA | tt | full run, idle |
+| Model against transistors | at most 0.5 pp | not built | | |
+| Sequencer bench, reset test, flow | | not built | | |
+
+The project's own rows check the design review's findings:
+
+| Row | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| kp/kn - 1 at full scale, SUM at VREF | within 0.15 % | -0.112 % to +0.095 % | tt, ss, ff, each at 0 and 70 C | full run, copy_ratio |
+| Charge into SUM, worst steering edge | at most 5 fC | 4.19 fC | ff | full run, edge_charge |
+| Full-scale current | 0.85 to 1.17 mA | 0.888 to 1.152 mA | tt, ss, ff, each at 0 and 70 C | full run, bias_dc |
+| Comparator delay, 14 mV/us ramp | at most 25 ns | 24.7 ns | ff | full run, comp_delay |
+| Comparator systematic offset | within 0.3 mV | -0.015 mV | ss | full run, comp_delay |
+| Hold pedestal, hold droop over 110 us | within 0.3 mV | -0.004 mV, 0.136 mV | ff | full run, th_pedestal |
+| STOP to level-shifted source switch | at most 15 ns | 1.58 ns | ss | sim, ctl_stop |
+| Electrode current, VDD absent and VDD ramp | at most 1 uA | 1.77 uA, not met | tt, VHV first | sim, supply_seq |
+| Electrode current while VHV ramps | at most 10 uA | 3.90 uA | tt, VHV first | sim, supply_seq |
+| Highest 1.8 V net during the ramps | at most 1.95 V | 1.80 V | tt, both orders | sim, supply_seq |
+| Second of two consecutive pulses | at most 2.5 % | 0.143 % | tt | full run, two_pulse |
+| Each bit alone, worst imbalance | at most 10 % | 1.83 % | tt | full run, bit_weights |
+| Each bit alone, main current against its weight | within 5 % | 0.086 % | tt | full run, bit_weights |
+
+Full scale is 0.999 mA at tt, at 0 and at 70 C, and kn and kp lie between 1176 and 1230
+with kp within 0.12 % of kn (schematic, full run, copy_ratio). Rows that are not met, and parts not built yet, stand
+in signoff/pending with their figures and reasons. The design review and its coverage
+are in doc/design_review.rst, and the failures met in design in doc/failures.rst.
 
 ## Commands
 
@@ -68,4 +111,9 @@ project's sign-off command. `signoff run` ends on one verdict line, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on
 signoff/pending, which lists every figure not yet met and every part not yet built.
 
-CPU_TIME
+## Run time
+
+One `pulse_fs_50us` run from schematics takes 2 min 33 s on one thread (`make pulse`,
+on the 8-core machine that CI runs on), against a target of 4 minutes. The whole
+sign-off run took 24 min 15 s on 8 cores, 174 CPU-minutes, most of them in the ripple
+bench (six pulses at each of eight phases) and the 20 mismatch samples.

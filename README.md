@@ -47,9 +47,8 @@ the nets between blocks until the core is drawn.
 ## Results
 
 Every figure below is from the schematic, with estimated wire loads, and none yet from
-an extracted layout. "Full run" is `signoff run signoff/drocal.toml` on this tree, and
-"sim" is `signoff sim signoff/drocal.toml BENCH --corner C`, for the two benches mended
-after the full run. The corners are tt (1.8 V, 5 V, 27 C), ss (1.71 V, 4.5 V, 0 C, high
+an extracted layout. "Full run" is `signoff run signoff/drocal.toml`, as `.ci/run` ran
+it on a clean clone of this tree. The corners are tt (1.8 V, 5 V, 27 C), ss (1.71 V, 4.5 V, 0 C, high
 R and C) and ff (1.89 V, 5.5 V, 70 C, low R and C).
 
 | Row | Limit | Result | Where | Run |
@@ -78,10 +77,10 @@ The project's own rows check the design review's findings:
 | Comparator delay, 14 mV/us ramp | at most 25 ns | 24.7 ns | ff | full run, comp_delay |
 | Comparator systematic offset | within 0.3 mV | -0.015 mV | ss | full run, comp_delay |
 | Hold pedestal, hold droop over 110 us | within 0.3 mV | -0.004 mV, 0.136 mV | ff | full run, th_pedestal |
-| STOP to level-shifted source switch | at most 15 ns | 1.58 ns | ss | sim, ctl_stop |
-| Electrode current, VDD absent and VDD ramp | at most 1 uA | 1.77 uA, not met | tt, VHV first | sim, supply_seq |
-| Electrode current while VHV ramps | at most 10 uA | 3.90 uA | tt, VHV first | sim, supply_seq |
-| Highest 1.8 V net during the ramps | at most 1.95 V | 1.80 V | tt, both orders | sim, supply_seq |
+| STOP to level-shifted source switch | at most 15 ns | 1.58 ns | ss | full run, ctl_stop |
+| Electrode current, VDD absent and VDD ramp | at most 1 uA | 1.77 uA, not met | tt, VHV first | full run, supply_seq |
+| Electrode current while VHV ramps | at most 10 uA | 3.90 uA | tt, VHV first | full run, supply_seq |
+| Highest 1.8 V net during the ramps | at most 1.95 V | 1.80 V | tt, both orders | full run, supply_seq |
 | Second of two consecutive pulses | at most 2.5 % | 0.143 % | tt | full run, two_pulse |
 | Each bit alone, worst imbalance | at most 10 % | 1.83 % | tt | full run, bit_weights |
 | Each bit alone, main current against its weight | within 5 % | 0.086 % | tt | full run, bit_weights |
@@ -114,6 +113,6 @@ signoff/pending, which lists every figure not yet met and every part not yet bui
 ## Run time
 
 One `pulse_fs_50us` run from schematics takes 2 min 33 s on one thread (`make pulse`,
-on the 8-core machine that CI runs on), against a target of 4 minutes. The whole
-sign-off run took 24 min 15 s on 8 cores, 174 CPU-minutes, most of them in the ripple
-bench (six pulses at each of eight phases) and the 20 mismatch samples.
+on the 8-core machine that CI runs on), against a target of 4 minutes. The whole of
+`.ci/run` on a clean clone took 23 min on 8 cores, 166 CPU-minutes, most of them in the
+ripple bench (six pulses at each of eight phases) and the 20 mismatch samples.

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -20,7 +21,7 @@ def run_case(tmp_path, case, **params):
     deck = tmp_path / case
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=120, env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SPICE_USERINIT_DIR": str(tmp_path)})
+                          timeout=120, env={"PATH": os.environ["PATH"], "SPICE_USERINIT_DIR": str(tmp_path)})
     figures = {}
     for name, value in re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", done.stdout):
         figures.setdefault(name, []).append(float(value))

@@ -1,10 +1,7 @@
 Each amplitude bit alone, main current and balance
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/drocal_bias.spice
-.include ../spice/drocal_outstage.spice
-.include ../spice/drocal_integrator.spice
-.include ../spice/drocal_th.spice
-.include ../spice/drocal_comp.spice
+.include ../spice/drocal_core.spice
 .include ../spice/drocal_ctl.spice
 .include ../spice/drocal_channel.spice
 .param vdd=1.8 vhv=5.0

@@ -32,7 +32,7 @@ c_srch5 srch5 0 50f
 c_srchb5 srchb5 0 50f
 c_stopped stopped 0 10f
 
-.tran 0.1n 8u
+.tran 0.1n 8u 0 0.25n
 .meas tran stop_to_src trig v(stop) val={vdd/2} rise=1 targ v(src5) val={vdd/2} fall=1
 .meas tran stop_to_src_ns param='stop_to_src*1e9'
 .meas tran stop_to_srch trig v(stop) val={vdd/2} rise=1 targ v(srch5) val={vhv/2} fall=1

@@ -1,20 +1,26 @@
 Full-scale biphasic pulse of 20 us a phase
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/drocal_bias.spice
-.include ../spice/drocal_outstage.spice
-.include ../spice/drocal_integrator.spice
-.include ../spice/drocal_th.spice
-.include ../spice/drocal_comp.spice
+.include ../spice/drocal_core.spice
 .include ../spice/drocal_ctl.spice
 .include ../spice/drocal_channel.spice
 .param vdd=1.8 vhv=5.0
-.param code=63 cw=20 ipd=5 tmo=4 t_start=1.2u ripple_pp=0 ripple_delay=0
+.param code=63 cw=20 ipd=5 tmo=4 t_start=2.2u ripple_pp=0 ripple_delay=0
 .include channel_pins.inc
 .include channel.inc
 
-.save i(vamm) v(xdut.cath_a) v(xdut.anod_a) v(xdut.vx) v(xdut.stop_latch)
-.tran 10n {3.5u + (2*cw + ipd + 4)*1u}
+.save i(vamm) v(xdut.cath_a) v(xdut.anod_a) v(xdut.xcore.vx) v(xdut.xcore.vh) v(xdut.xcore.sum) v(xdut.stop_latch)
+.tran 10n {4.5u + (2*cw + ipd + 4)*1u}
 
 .meas tran t_stop when v(xdut.stop_latch)=0.9 rise=1
+
+* INTEGRATOR START AND HOLD DRIFT
+* The hold opened one clock before the cathodic edge. VH must follow SUM from there to the trip.
+.meas tran vx_cath_start_v find v(xdut.xcore.vx) when v(xdut.cath_a)=0.9 rise=1
+.meas tran vh_start find v(xdut.xcore.vh) when v(xdut.cath_a)=0.9 rise=1
+.meas tran sum_start find v(xdut.xcore.sum) when v(xdut.cath_a)=0.9 rise=1
+.meas tran vh_trip find v(xdut.xcore.vh) when v(xdut.stop_latch)=0.9 rise=1
+.meas tran sum_trip find v(xdut.xcore.sum) when v(xdut.stop_latch)=0.9 rise=1
+.meas tran vh_sum_drift_mv param='(vh_trip-sum_trip-vh_start+sum_start)*1e3'
 .include imbalance.ctl
 .end

@@ -1,10 +1,7 @@
 Supply sequencing of the channel, both ramp orders and VDD absent
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/drocal_bias.spice
-.include ../spice/drocal_outstage.spice
-.include ../spice/drocal_integrator.spice
-.include ../spice/drocal_th.spice
-.include ../spice/drocal_comp.spice
+.include ../spice/drocal_core.spice
 .include ../spice/drocal_ctl.spice
 .include ../spice/drocal_channel.spice
 .param vdd=1.8 vhv=5.0
@@ -52,7 +49,7 @@ xdut vdd 0 vhv elec clk rst_n low low
 * conduction limit holds everywhere else, the VDD ramp and VDD absent included.
 belec_abs elec_abs 0 v=abs(i(vamm))
 
-.save i(vamm) v(elec_abs) v(vdd) v(vhv) v(xdut.sum) v(xdut.dump) v(xdut.vx) v(xdut.vh) v(xdut.vref)
+.save i(vamm) v(elec_abs) v(vdd) v(vhv) v(xdut.xcore.sum) v(xdut.dump) v(xdut.xcore.vx) v(xdut.xcore.vh) v(xdut.vref)
 + v(xdut.snk5) v(xdut.src5) v(xdut.srcb5) v(xdut.snkb5)
 .tran 20n 62u
 
@@ -65,10 +62,10 @@ belec_abs elec_abs 0 v=abs(i(vamm))
 * LOW-VOLTAGE NETS
 * The nets that join the 1.8 V blocks to the output stage, and VDD. START stays low,
 * so the output stage must stay off through both orders.
-.meas tran sum_max max v(xdut.sum)
+.meas tran sum_max max v(xdut.xcore.sum)
 .meas tran dump_max max v(xdut.dump)
-.meas tran vx_max max v(xdut.vx)
-.meas tran vh_max max v(xdut.vh)
+.meas tran vx_max max v(xdut.xcore.vx)
+.meas tran vh_max max v(xdut.xcore.vh)
 .meas tran vref_max max v(xdut.vref)
 .meas tran snk_max max v(xdut.snk5)
 .meas tran snkb_max max v(xdut.snkb5)

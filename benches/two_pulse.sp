@@ -1,14 +1,11 @@
 Two consecutive full-scale pulses of 20 us a phase
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/drocal_bias.spice
-.include ../spice/drocal_outstage.spice
-.include ../spice/drocal_integrator.spice
-.include ../spice/drocal_th.spice
-.include ../spice/drocal_comp.spice
+.include ../spice/drocal_core.spice
 .include ../spice/drocal_ctl.spice
 .include ../spice/drocal_channel.spice
 .param vdd=1.8 vhv=5.0
-.param code=63 cw=20 ipd=5 tmo=4 t_start=1.2u ripple_pp=0 ripple_delay=0
+.param code=63 cw=20 ipd=5 tmo=4 t_start=2.2u ripple_pp=0 ripple_delay=0
 .include channel_pins.inc
 .include channel.inc
 .param t_start2=55.2u

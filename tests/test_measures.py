@@ -44,6 +44,13 @@ def test_imbalance_known_charge(tmp_path, cath_ma, anod_ma, signed):
     assert figures["imbalance_pct"][-1] == pytest.approx(abs(signed), abs=0.01)
 
 
+@pytest.mark.parametrize("tail_ua, tail_pc", [(0, 0.0), (2, 1.0), (-4, 2.0)])
+def test_window_tail_known_charge(tmp_path, tail_ua, tail_pc):
+    figures, failed, _ = run_case(tmp_path, "imbalance_known.sp", tail_ua=tail_ua)
+    assert not failed
+    assert figures["window_tail_pc"][-1] == pytest.approx(tail_pc, abs=0.02)
+
+
 def test_imbalance_without_anodic_edge_fails(tmp_path):
     figures, failed, log = run_case(tmp_path, "imbalance_known.sp", anod_edge="80u")
     assert "t_anod" in failed

@@ -3,8 +3,9 @@ CONFIG := signoff/drocal.toml
 CORNER ?= tt
 
 RTL := rtl/drocal_seq.sv rtl/drocal_seq_cosim.sv
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl pulse test signoff sim clean
+.PHONY: all rtl pulse test signoff sim clean layout extract
 
 all: rtl
 
@@ -21,6 +22,20 @@ pulse: rtl
 # One bench at one corner: make sim BENCH=droop CORNER=ss
 sim: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Drawn core, and its extraction with parallel devices merged
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/drocal_core.tcl > magic.log 2>&1 < /dev/null
+	test -s build/layout/drocal_core.gds || (tail -20 build/layout/magic.log; exit 1)
+
+extract:
+	rm -rf build/extracted
+	mkdir -p build/extracted
+	cd build/extracted && $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1 < /dev/null
+	python3 layout/merge_mult.py build/extracted/drocal_core_flat.spice spice/drocal_core.spice \
+		build/extracted/drocal_core_merged.spice
 
 test: rtl
 	python3 -m pytest -q tests

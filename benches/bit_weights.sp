@@ -9,10 +9,10 @@ Each amplitude bit alone, main current and balance
 .include channel.inc
 
 * CODE PER PULSE
-* Pulse k starts at 1.2 + 16 k us with bit k alone, so a bit wired to the wrong weight
+* Pulse k starts at 7.2 + 16 k us with bit k alone, so a bit wired to the wrong weight
 * in a replica shows as a large imbalance and in a main leg as a wrong current.
 .param period=16u
-vstart start_src 0 pulse(0 {vdd} 1.2u 5n 5n 1u {period})
+vstart start_src 0 pulse(0 {vdd} 7.2u 5n 5n 1u {period})
 rstart start_src start 1k
 vabort abort_src 0 0
 rabort abort_src abort 1k
@@ -79,13 +79,13 @@ vtmo7 tmo7_src 0 {vdd*0}
 rtmo7 tmo7_src tmo7 1k
 
 .save i(vamm) v(xdut.cath_a) v(xdut.anod_a)
-.tran 10n 100u
+.tran 10n 106u
 .control
 run
 set worst_imbalance = 0
 set worst_weight = 0
 set bits_done = 0
-meas tran i_lsb avg i(vamm) from=4.8u to=6.8u
+meas tran i_lsb avg i(vamm) from=10.8u to=12.8u
 foreach k 1 2 3 4 5 6
   meas tran t_cath when v(xdut.cath_a)=0.9 rise=$k
   meas tran t_anod when v(xdut.anod_a)=0.9 rise=$k

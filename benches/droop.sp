@@ -143,6 +143,14 @@ xsource vhv vdd 0 elec_source sum_source dump_source iref_n_source icas_n_source
 .meas tran compliance_src_v param='vhv-elec_src_max'
 .meas tran compliance_v param='min(compliance_sink_v,compliance_src_v)'
 
+* TURN-ON OVERSHOOT
+* Peak over the first 2 us after each edge against the current at 2 us
+.meas tran isink_peak max par('-i(vprobe_sink)') from=1u to=3u
+.meas tran isrc_peak max i(vprobe_source) from=1u to=3u
+.meas tran overshoot_sink_pct param='100*(isink_peak-isink_2u)/isink_2u'
+.meas tran overshoot_src_pct param='100*(isrc_peak-isrc_2u)/isrc_2u'
+.meas tran overshoot_pct param='max(overshoot_sink_pct,overshoot_src_pct)'
+
 * charge ratios over the whole phase, edges included
 .meas tran qe_sink integ i(vprobe_sink) from=0.9u to=52u
 .meas tran qs_sink integ i(vsum_sink) from=0.9u to=52u

@@ -28,16 +28,16 @@ VREFT reft 0 dc 0.6 ac 1
 * RESET LOOP
 * Reset closed, hold tracking
 XINTR vdd 0 sumr vxr refr ibr vdd 0 drocal_integrator
-XTHR vdd 0 vxr vhr sumr vdd 0 drocal_th
-XCMPR vdd 0 vxr vhr icr 0 stopr drocal_comp
+XTHR vdd 0 azr vhr sumr vdd 0 drocal_th
+XCMPR vdd 0 vxr vhr azr icr 0 stopr drocal_comp
 CSUMR sumr 0 1p
 CSTOPR stopr 0 10f
 
 * INTEGRATING LOOP AT THE START
 * Reset open, hold still tracking. The inductor and source hold VX at DC only.
 XINTS vdd 0 sums vxs refs ibs 0 vdd drocal_integrator
-XTHS vdd 0 vxs vhs sums vdd 0 drocal_th
-XCMPS vdd 0 vxs vhs ics 0 stops drocal_comp
+XTHS vdd 0 azs vhs sums vdd 0 drocal_th
+XCMPS vdd 0 vxs vhs azs ics 0 stops drocal_comp
 CSUMS sums 0 1p
 CSTOPS stops 0 10f
 LDCS vxs dcs 1e9
@@ -46,8 +46,8 @@ VDCS dcs sums 0
 * INTEGRATING LOOP AT THE TOP OF THE SWING
 * VX at VDD - 0.2 V, hold open
 XINTT vdd 0 sumt vxt reft ibt 0 vdd drocal_integrator
-XTHT vdd 0 vxt vht sumt 0 vdd drocal_th
-XCMPT vdd 0 vxt vht ict 0 stopt drocal_comp
+XTHT vdd 0 azt vht sumt 0 vdd drocal_th
+XCMPT vdd 0 vxt vht azt ict 0 stopt drocal_comp
 CSUMT sumt 0 1p
 CSTOPT stopt 0 10f
 LDCT vxt dct 1e9

@@ -5,12 +5,12 @@ Full-scale biphasic pulse of 50 us a phase
 .include ../spice/drocal_ctl.spice
 .include ../spice/drocal_channel.spice
 .param vdd=1.8 vhv=5.0
-.param code=63 cw=50 ipd=5 tmo=4 t_start=2.2u ripple_pp=0 ripple_delay=0
+.param code=63 cw=50 ipd=5 tmo=4 t_start=8.2u ripple_pp=0 ripple_delay=0
 .include channel_pins.inc
 .include channel.inc
 
 .save i(vamm) v(xdut.cath_a) v(xdut.anod_a) v(xdut.xcore.vx) v(xdut.xcore.vh) v(xdut.xcore.sum) v(xdut.stop_latch)
-.tran 10n {4.5u + (2*cw + ipd + 4)*1u}
+.tran 10n {t_start + 2.3u + (2*cw + ipd + 4)*1u}
 
 .meas tran t_stop when v(xdut.stop_latch)=0.9 rise=1
 
@@ -23,6 +23,6 @@ Full-scale biphasic pulse of 50 us a phase
 .meas tran sum_trip find v(xdut.xcore.sum) when v(xdut.stop_latch)=0.9 rise=1
 .meas tran vh_sum_drift_mv param='(vh_trip-sum_trip-vh_start+sum_start)*1e3'
 * VX starts from a free operating point, so its peak is taken from the cathodic edge.
-.meas tran vx_peak_v max v(xdut.xcore.vx) from=4.5u
+.meas tran vx_peak_v max v(xdut.xcore.vx) from={t_start+2.3u}
 .include imbalance.ctl
 .end

@@ -213,6 +213,69 @@ from the kit's model cards, with no simulation.
      - The budget is to be redone at kp = 1206 with the model.
      - ``ripple``, and the model once it is built
 
+Review of offset storage and the wider source copy
+--------------------------------------------------
+
+The first channel missed the mismatch row, so the plan was changed: the comparator
+stores its own trip point on the hold capacitor while the hold tracks, the source
+replica copies each leg 20:1 into an N chain with a two-unit input diode, the VDD mirror
+runs in moderate inversion, and the integrator reset settles within one clock. A
+reviewer with no part in the change read the specification and the changed plan and
+worked cases by hand, with one simulation of an off PMOS's leakage. Its findings and
+what covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - While the hold is open, VX stays above VH and the storage loop drives its output
+       to a rail. The open switch then leaks into VH, 7.4 nA for a 1 um PMOS at ff and
+       70 C, which is 143 fC over 46 us and moves the trip by 42 mV (14 %).
+     - serious
+     - {fix_leak}
+     - {cov_leak}
+   * - 2
+     - With the loop tapped after a first stage of gain 2.3, the later stages still
+       leave 3.9 to 5.5 mV of input offset. A gain of at least 25 is needed ahead of
+       the tap for 0.5 mV.
+     - serious
+     - {fix_gain}
+     - {cov_gain}
+   * - 3
+     - A VDD mirror in moderate inversion needs 1.2 to 1.3 V of Vsg at ss, 0 C, so its
+       input node falls to 0.39 to 0.51 V at VDD = 1.71 V and can starve the N ladder's
+       cascode.
+     - serious
+     - {fix_mirror}
+     - {cov_mirror}
+   * - 4
+     - The budget table does not add up. The systematic terms sum to 0.71 %, so the
+       worst of 20 is about 1.7 %, the kp/kn contributors give 0.74 % in quadrature,
+       and 1 mV of ripple at the trip is 0.44 pp rather than 0.36 pp.
+     - minor
+     - The budget is corrected in the architecture notes (doc/architecture_notes.rst),
+       with a target of 0.22 % for the mirror.
+     - ``pulse_fs_20us`` over 20 samples, against the corrected table
+   * - 5
+     - A hold capacitor with its met3 plate on VH adds about 34 fF to VH whatever its
+       size.
+     - minor
+     - The met3 plate stays on SUM, as it was.
+     - ``pulse_fs_20us`` (``vh_sum_drift_mv``) on the extracted core
+   * - 6
+     - The drift of VH against SUM depends on SUM at the trip against SUM at the hold,
+       not on its excursion near the top of the swing, so a larger hold capacitor only
+       helps if the cause is capacitive.
+     - minor
+     - {fix_drift}
+     - ``pulse_fs_20us`` and ``pulse_fs_50us`` (``vh_sum_drift_mv``) at every corner
+
 Mismatch run
 ------------
 

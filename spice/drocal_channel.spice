@@ -95,4 +95,5 @@ xctl VDD VSS VHV cath_a anod_a irst_a itrk_a cq0_a cq1_a cq2_a cq3_a cq4_a cq5_a
 
 * WIRE ESTIMATES BETWEEN BLOCKS
 cw_vref vref VSS 100f     $ bias to OTA
+cw_elec ELEC VSS 1p       $ pad and its route, outside the core
 .ends drocal_channel

@@ -1,41 +1,70 @@
-.subckt drocal_comp VDD VSS VX VH IB_CMP EN STOP
+.subckt drocal_comp VDD VSS VX VH AZ IB_CMP EN STOP
 
 * BIAS
 * 2 uA in, sunk by the bias block, and 2 uA a unit out
+* Three units in each gain stage: their poles set most of the delay
 XMPB IB_CMP IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT1 T1 IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT2 T2 IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT3 T3 IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT1 T1 IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2 T2 IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT4 T4 IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A 0.7/4 copy, about 0.35 uA, keeps the feedback transconductor's Gm low
+XMTF TF IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=2 ps=2
 
-* FIRST STAGE
-* Large area for offset
-XM1 A1P VX T1 T1 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 A1N VH T1 T1 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XML1 A1P A1P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML2 A1N A1N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* FIRST STAGE (PREAMPLIFIER)
+* Modest input pair: its offset is stored on the hold capacitor, and its gate
+* capacitance on VH turns SUM's movement into VH - SUM drift. Three-quarter-micron
+* channels: at half a micron the pair's own output conductance, near 0.3 V of Vsd,
+* halved the stage's gain at ff
+XM1 A1P VX T1 T1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.75 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 A1N VH T1 T1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.75 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Diode loads with cross-coupled loads of 3/4 their width (same length, so the ratio
+* holds at every corner) raise the differential gain to about 7, so the stages after
+* the loop's tap count for little. Small loads keep the node fast.
+XML1 A1P A1P VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=2 ad=0.162 as=0.162 pd=1.7 ps=1.7
+XML2 A1N A1N VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=2 ad=0.162 as=0.162 pd=1.7 ps=1.7
+XMX1 A1P A1N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMX2 A1N A1P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SECOND STAGE
-XM3 A2P A1N T2 T2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4 A2N A1P T2 T2 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML3 A2P A2P VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XML4 A2N A2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Small pair: its offset is stored as well. Gain about 6, 33 to 41 to A2 over corners.
+XM3 A2P A1N T2 T2 sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.75 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM4 A2N A1P T2 T2 sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.75 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* Diode and cross-coupled loads as in the first stage
+XML3 A2P A2P VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=2 ad=0.162 as=0.162 pd=1.7 ps=1.7
+XML4 A2N A2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.56 l=2 ad=0.162 as=0.162 pd=1.7 ps=1.7
+XMX3 A2P A2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMX4 A2N A2P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* THIRD STAGE
-XM5 A3P A2N T3 T3 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM6 A3N A2P T3 T3 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML5 A3P A3P VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XML6 A3N A3N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* OFFSET-STORAGE TRANSCONDUCTOR
+* Tapped after the two gain stages. During tracking its current (AZ) reaches VH through
+* the hold switch and settles VH where this pair balances, so VH = VX0 - Vos. What is
+* left is its own offset and the output stage's, over the gain to A2.
+* Long input devices at 0.35 uA for a low Gm: the loop crosses over at 3 to 4 MHz on
+* the 3.9 pF with 64 degrees or more. Small mirror devices keep the mirror pole high.
+* XMF2 is 7 % wider than XMF1 on purpose: VH is stored about 0.1 mV below the balance
+* point, so STOP leads the crossing by about that much, which takes back the delay of a
+* 14 mV/us ramp (slow-ramp offset +0.02 to +0.14 mV, delay 15 to 23 ns)
+XMF1 F1 A2N TF TF sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF2 AZ A2P TF TF sky130_fd_pr__pfet_01v8_lvt w=1.07 l=4 ad=0.31 as=0.31 pd=2.72 ps=2.72
+XMFL1 F1 F1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFL2 AZ F1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT STAGE
-XM7 A4P A3N T4 T4 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM8 A4N A3P T4 T4 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML7 A4P A4P VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XML8 A4N A4N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Its offset is not stored and counts over the gain ahead: long loads for matching
+XM7 A4P A2N T4 T4 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM8 A4N A2P T4 T4 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XML7 A4P A4P VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8 A4N A4N VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN9 M9 A4N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMP9 M9 M9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMP10 ABOVE M9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN10 ABOVE A4P VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* CLAMP
+* Holds ABOVE within a threshold of M9 while VX is far above VH, so that near the trip
+* it swings 0.4 V rather than 0.8 V. Off at the balance point, where ABOVE = M9. Its
+* current returns into M9, so it takes from MP9 and costs no supply current.
+XMCL M9 M9 ABOVE VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DECISION STAGE
 * Half copies of MP9 and MN9, so BELOW switches where ABOVE meets M9, which is the

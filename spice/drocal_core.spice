@@ -15,15 +15,7 @@ xout VHV VDD VSS ELEC SUM DUMP IREF_N ICAS_N IREF_P ICAS_P
 + SRCH0 SRCH1 SRCH2 SRCH3 SRCH4 SRCH5 SRCHB0 SRCHB1 SRCHB2 SRCHB3 SRCHB4 SRCHB5
 + drocal_outstage
 xint VDD VSS SUM VX VREF IB_OTA RST RSTB drocal_integrator
-xth VDD VSS VX VH SUM TRK TRKB drocal_th
-xcmp VDD VSS VX VH IB_CMP EN STOP drocal_comp
+xth VDD VSS AZ VH SUM TRK TRKB drocal_th
+xcmp VDD VSS VX VH AZ IB_CMP EN STOP drocal_comp
 
-* WIRE ESTIMATES
-cw_sum SUM VSS 60f        $ 400 um, replicas to OTA
-cw_vx VX VSS 40f          $ 250 um, OTA to hold and comparator
-cw_vh VH VSS 10f          $ 60 um, hold to comparator
-cw_vh_vdd VH VDD 2f       $ VDD rail crossing
-cw_vx_vdd VX VDD 4f       $ VDD rail crossing
-cw_dump DUMP VSS 100f     $ replica dump
-cw_elec ELEC VSS 1p       $ pad and route
 .ends drocal_core

@@ -1,8 +1,16 @@
-.subckt drocal_th VDD VSS VX VH SUM TRK TRKB
+.subckt drocal_th VDD VSS AZ VH SUM TRK TRKB
+
+* OFFSET-STORAGE PATH
+* During TRK the comparator's feedback transconductor (AZ) drives VH, through two
+* transmission gates in series. In hold the middle node MID is tied to SUM, so the
+* switch on VH sees only the stored few millivolts and leaks nothing, whatever AZ does.
+XMAN AZ TRK MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMAP AZ TRKB MID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMTN MID TRKB SUM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HOLD SWITCH
-XMSN VX TRK VH VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSP VX TRKB VH VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSN MID TRK VH VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP MID TRKB VH VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DUMMIES
 * Half width, both ends on VH, so each takes back the half of the channel
@@ -11,11 +19,11 @@ XMDN VH TRKB VH VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XMDP VH TRK VH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HOLD CAPACITOR
-* 2 x 22 um x 22 um, 1.96 pF nominal. The met3 plate goes on SUM, so that its
-* substrate capacitance does not pull VH away from SUM.
-XCH VH SUM sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=2 m=2
+* 4 x 22 um x 22 um, 3.9 pF nominal: twice the first cut's, so VH's own parasitic
+* capacitance turns less of SUM's movement into VH - SUM drift. The met3 plate goes
+* on SUM, so that its substrate capacitance does not pull VH away from SUM.
+XCH VH SUM sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=4 m=4
 
 * WIRE ESTIMATES
-CWVH VH VSS 10f
 
 .ends drocal_th

@@ -5,7 +5,7 @@ CORNER ?= tt
 RTL := rtl/drocal_seq.sv rtl/drocal_seq_cosim.sv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl pulse test signoff sim clean layout extract
+.PHONY: all rtl pulse test signoff sim clean layout extract crossings lowcode
 
 all: rtl
 
@@ -15,12 +15,12 @@ build/rtl/drocal_seq.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s drocal_seq_cosim $(RTL)
 
-# Full-scale pulse of 50 us a phase at the typical corner, from schematics
-pulse: rtl
+# Full-scale pulse of 50 us a phase at the typical corner, on the extracted core
+pulse: rtl layout extract
 	signoff sim $(CONFIG) pulse_fs_50us --corner $(CORNER)
 
 # One bench at one corner: make sim BENCH=droop CORNER=ss
-sim: rtl
+sim: rtl layout extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Drawn core, and its extraction with parallel devices merged
@@ -37,10 +37,20 @@ extract:
 	python3 layout/merge_mult.py build/extracted/drocal_core_flat.spice spice/drocal_core.spice \
 		build/extracted/drocal_core_merged.spice
 
+# Runs kept out of CI, recorded in doc/crossings.rst
+CROSSING_BENCHES := bias_dc bias_startup copy_ratio droop edge_charge integrator_pm th_pedestal \
+	comp_delay comp_offset ctl_stop pulse_fs_50us
+crossings: rtl layout extract
+	signoff sim crossings/drocal_crossings.toml $(CROSSING_BENCHES) \
+		--corner slow_cold,fast_hot_low,slow_low_rc,fast_high_rc --out build/crossings
+
+lowcode: rtl layout extract
+	signoff sim $(CONFIG) pulse_fs_20us --corner tt --samples 20 --at code=2 --out build/lowcode
+
 test: rtl
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout extract
 	signoff run $(CONFIG)
 
 clean:

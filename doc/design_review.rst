@@ -213,6 +213,93 @@ from the kit's model cards, with no simulation.
      - The budget is to be redone at kp = 1206 with the model.
      - ``ripple``, and the model once it is built
 
+Review of the first channel
+---------------------------
+
+The first channel on transistors was reviewed from a clean-clone CI run (326
+CPU-minutes, 22 of 30 items passed), its netlists and benches, and short probes at one
+corner. Each repair and what covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Worst imbalance over 20 mismatch samples 6.11 % against 4 %, from a comparator
+       offset sigma of 5.46 mV and a kp/kn sigma of 0.68 %.
+     - serious
+     - Offset storage on the hold capacitor, a doubled source copy and larger VDD
+       mirror units, reviewed below.
+     - ``imbalance_mismatch``, ``comp_offset_sigma``, ``copy_ratio_sigma``
+   * - 2
+     - The integrator reset had a 1 to 2 us time constant, so VX began the cathodic
+       phase at 0.84 V (tt) and 1.10 V (ss) and peaked 145 mV from VDD at ss.
+     - serious
+     - Wider reset switches (0.15 to 0.36 us), and every pulse starts from a settled
+       integrator.
+     - ``integrator_reset``, ``pulse_fs_50us`` (``vx_cath_start_v``,
+       ``integrator_peak``)
+   * - 3
+     - copy_ratio judged only at 1.0 mA with an ideal bias.
+     - serious
+     - The bench also runs at 0.85 and 1.17 mA, the ends of the bias spread.
+     - ``copy_ratio_error``
+   * - 4
+     - The droop bench started 2 us after the edge and hid a 12.5 % turn-on overshoot.
+     - serious
+     - Larger cancel MIMs, 3.1 to 7.6 % over corners. The row is not met at ff and
+       stands in ``signoff/pending``.
+     - ``turn_on_overshoot`` (``droop.overshoot_pct``)
+   * - 5
+     - 1.77 uA at the electrode during the VDD ramp with VHV up.
+     - minor
+     - Traced to the floating sink cascode gates. The pull-down from NOVDD is not built
+       and stands in ``signoff/pending``.
+     - ``supply_sequence_current``
+   * - 6
+     - bias_dc took full scale as 0.252 x IREF_N into a stand-in diode.
+     - serious
+     - bias_dc drives the core from drocal_bias and measures the sink and source
+       currents into ELEC.
+     - ``fullscale_range``, ``fullscale_range_high``
+   * - 7
+     - imbalance_1ma_extracted passed on the schematic.
+     - serious
+     - The core is drawn and every channel bench runs on its merged extraction.
+     - ``imbalance_1ma_extracted`` on the extracted core
+   * - 8
+     - The output stage idles at 229 uA from VHV with no budget.
+     - minor
+     - Budgeted in the architecture notes. Nothing was cut, because the two 80 uA
+       follower loads set how fast the gate lines recover from the turn-on kick.
+     - ``idle`` (``iq_vhv_ua``)
+   * - 9
+     - VH - SUM moved by 0.38 mV (tt) and 0.57 mV (ss) between the hold and the trip.
+     - serious
+     - Doubled OTA Gm and a 3.9 pF hold capacitor.
+     - ``hold_drift``, ``hold_drift_channel``
+   * - 10
+     - About 20 pF on ELEC still moves 34 to 46 pC after the stop.
+     - minor
+     - The anodic window runs 4 us past the nominal end, and the charge of its last
+       microsecond is printed.
+     - ``window_tail``
+   * - 11
+     - At ff, 70 C and 4.5 V the electrode ends 30 mV inside the compliance point.
+     - serious
+     - Not fixed. It stands in ``signoff/pending``.
+     - crossing runs (doc/crossings.rst)
+   * - 12
+     - CI took 326 CPU-minutes against 200.
+     - serious
+     - Pin buffers removed from the channel, a coarser time-step cap in ``ctl_stop``.
+     - CI time in the README
+
 Review of offset storage and the wider source copy
 --------------------------------------------------
 
@@ -238,29 +325,29 @@ what covers them:
        to a rail. The open switch then leaks into VH, 7.4 nA for a 1 um PMOS at ff and
        70 C, which is 143 fC over 46 us and moves the trip by 42 mV (14 %).
      - serious
-     - {fix_leak}
-     - {cov_leak}
+     - The storage output reaches VH through two switches in series, and in hold their middle node is tied to SUM, so the switch on VH sees no voltage across it.
+     - ``th_pedestal`` (``droop_mv``, ``drift_mv``) at every corner, ``pulse_fs_20us`` (``vh_sum_drift_mv``)
    * - 2
      - With the loop tapped after a first stage of gain 2.3, the later stages still
        leave 3.9 to 5.5 mV of input offset. A gain of at least 25 is needed ahead of
        the tap for 0.5 mV.
      - serious
-     - {fix_gain}
-     - {cov_gain}
+     - Two preamplifier stages with diode and cross-coupled loads give 33 to 41 ahead of the tap over corners, and the loop closes there.
+     - ``comp_offset`` over 20 seeds (``comp_offset_sigma``), ``comp_loop`` (``loop_pm_deg``)
    * - 3
      - A VDD mirror in moderate inversion needs 1.2 to 1.3 V of Vsg at ss, 0 C, so its
        input node falls to 0.39 to 0.51 V at VDD = 1.71 V and can starve the N ladder's
        cascode.
      - serious
-     - {fix_mirror}
-     - {cov_mirror}
+     - The mirror stays in weak inversion with 20/20 units, because the LVT model ends at l = 20.2 um and the kit draws mismatch as Vth alone. Its Vsg at ss and 0 C is 0.51 V, below the old 0.54 V.
+     - ``copy_ratio`` at ss, 0 C, and at 0.85 and 1.17 mA (``copy_ratio_error``), ``copy_ratio_sigma``
    * - 4
      - The budget table does not add up. The systematic terms sum to 0.71 %, so the
        worst of 20 is about 1.7 %, the kp/kn contributors give 0.74 % in quadrature,
        and 1 mV of ripple at the trip is 0.44 pp rather than 0.36 pp.
      - minor
-     - The budget is corrected in the architecture notes (doc/architecture_notes.rst),
-       with a target of 0.22 % for the mirror.
+     - The budget is corrected in the project's architecture notes (Budgets), with the
+       systematic terms and a mirror term of its own.
      - ``pulse_fs_20us`` over 20 samples, against the corrected table
    * - 5
      - A hold capacitor with its met3 plate on VH adds about 34 fF to VH whatever its
@@ -273,7 +360,7 @@ what covers them:
        not on its excursion near the top of the swing, so a larger hold capacitor only
        helps if the cause is capacitive.
      - minor
-     - {fix_drift}
+     - The OTA's output mirror is doubled, so SUM moves half as far, and the hold capacitor is 3.9 pF. The drift is printed from the pulse benches.
      - ``pulse_fs_20us`` and ``pulse_fs_50us`` (``vh_sum_drift_mv``) at every corner
 
 Mismatch run

@@ -116,17 +116,85 @@ Benches
   node's capacitance. The ramp window is now judged apart against less than one LSB,
   and the 1 uA conduction limit holds everywhere else.
 
+Offset storage and the drawn core
+---------------------------------
+
+- **Storage residual of 1.1 mV.** The first preamplifier had two stages of gain 3.7 and
+  4, with cross-coupled loads of another length than the diodes and a short input pair.
+  Fixed with cross-coupled loads at 3/4 width and the same length, and 0.75 um inputs,
+  so the gain ahead of the loop's tap is 33 to 41 over corners.
+- **Preamplifier gain halved at ff.** The 0.5 um input pair's output conductance near
+  0.3 V of Vsd. Fixed with the longer inputs above.
+- **Comparator delay of 27 to 43 ns.** Slow poles of the high-gain stages, and node
+  ABOVE swinging 0.8 V. Fixed with three-unit tails, a clamp on ABOVE, and a 7 % wider
+  XMF2, which makes STOP lead the crossing by about 0.1 mV. That lead is a systematic
+  offset of +0.11 to +0.14 mV, inside the 0.3 mV row.
+- **Comparator delay moved with the time step.** A 1 ns step moved the stop edge by up to
+  3 ns. The comparator benches now cap the step at 0.2 ns.
+- **Storage loop margin of 48 to 56 degrees.** A low pole in the transconductor's large
+  mirror. Fixed with a smaller mirror and a lower tail current.
+- **Integrator reset took 0.65 to 1.2 us.** The reset NMOS saturated near 100 uA with
+  0.9 V across it. Fixed with a 6/0.15 NMOS and a 6/0.5 PMOS, 0.15 to 0.36 us.
+- **Leakage through the open hold switch.** The review showed that the storage loop
+  drives its output to a rail while the hold is open, so a single switch leaks into VH.
+  The hold path is two switches in series whose middle node is tied to SUM in hold.
+- **First pulse stopped early.** At the operating point VH starts about 0.6 V from VX, and
+  the storage loop slews 0.17 V/us into 3.9 pF, so a pulse started 2.2 us after power-up
+  stopped 49 mV early (22 % on the extracted core at tt, 1.35 % on the schematic). The
+  benches now start the pulse 8.2 us after power-up, which gave 0.36 % at tt on the
+  extracted core. The channel therefore needs about 6 us after power-up before its first
+  START. A switch from VH to SUM during reset would remove that wait, and is not drawn.
+- **Layout DRC.** Via1 pads lacked the extra 30 nm of metal on one axis (8,370 Magic
+  errors), a MIM top-plate via3 sat within 1.34 um of the capacitor, met3 pads at the
+  trunk stacks were under the minimum area, and met3 did not enclose via2 by 25 nm. Each
+  was fixed in the layout script's via procedures.
+- **Devices placed inside a device.** Loading a generated device to read its geometry
+  made it Magic's edit cell, so later copies landed inside it. Every device cell is now
+  generated before the top cell is loaded.
+- **Ideal capacitors in the drawn blocks.** The schematics' wire estimates fail LVS. They
+  were removed from the four drawn blocks once the core was drawn, and the pad's 1 pF on
+  ELEC moved to the channel netlist.
+
+Output stage
+------------
+
+- **Mirror mismatch.** The kit draws mismatch as a Vth shift alone and its LVT model ends
+  at l = 20.2 um, so moderate inversion could not lower the mirror's gm/I at 13 nA a unit.
+  The units gained area instead (20/20 from 4/8). kp/kn sigma fell from 0.68 % to
+  0.431 % against the project's 0.4 % row, which stays open (attempt 1 of that row).
+- **Turn-on overshoot.** The low devices' drains go from 0 to about 0.3 V when the
+  cascode gates switch, which lifts vbn by about 10 mV and vbp by about 14 mV, and the
+  cancel MIMs were short of that charge. Larger MIMs (1.6 x sink, 2 x source) brought
+  the overshoot from 9.7 to 19.2 % down to 3.1 to 7.6 %, but their charge lands before
+  the leg's kick and raises droop at ss to 1.39 %. Attempt 1 of the overshoot row. The
+  cause, sink_mid and source_mid collapsing while a leg is off, is not removed yet.
+
+Benches
+-------
+
+- **Hold drift measure found no vector.** ``meas ... find par(...)`` builds an internal
+  node that ``.save`` leaves out, so the pulse benches failed. The drift is now taken from
+  separate finds of VH and SUM.
+- **ctl_stop took 14 CPU-minutes.** A 0.1 ns print step over 8 us also capped the time
+  step. A 0.25 ns cap agrees within 0.07 ns and takes a quarter of the time.
+- **Channel runs spent time in pin buffers.** The 46 kit buffers on the sequencer's pins
+  and status outputs fed no analog block. Without them a 20 us pulse takes 38 s on one
+  thread instead of about 100 s.
+
 Open
 ----
 
 - **Mismatch imbalance.** The first 20-sample run of ``pulse_fs_20us`` at tt reached
-  -6.1 % against 4 %, with a sigma near 2.9 %. A 20-seed run of ``comp_delay`` put 9
-  samples outside its +-4.4 mV window, so the comparator's offset sigma is several mV
-  against the 1.5 mV in the plan. Its three diode-loaded stages have a gain near 2.3
-  each, so the later stages add to the input pair's offset. The source replica's mirror
-  on VDD adds about 0.8 % sigma at full scale by hand estimate. No attempt to close it is
-  recorded yet.
+  -6.1 % against 4 %, with a sigma near 2.9 %, from a comparator offset sigma of 5.46 mV
+  and a kp/kn sigma of 0.68 %. Attempt 1 stored the comparator's trip point on the hold
+  capacitor (0.257 mV sigma at tt over 20 seeds), doubled the source copy and grew the
+  VDD mirror (kp/kn 0.431 %). The clean-clone CI run on the extracted core then gave a
+  worst of 1.334 % over the 20 samples (sigma near 0.48 %), so the row is met and this
+  entry is closed.
 - **Electrode current during the VDD ramp.** With VHV up, the electrode carries a 1.77 uA
   peak at 43.9 us while VDD ramps from 40 to 50 us, against the project's own 1 uA row.
-  Its path is not traced yet.
+  With VDD absent SNKB is low, so the sink cascode gates float, and ELEC's rise couples
+  them up to about 0.31 V through the 2520 cascode units. Near VDD = 0.65 V xsink_off
+  turns on, the gates fall within 0.4 us and couple 1.77 uA back into ELEC. The fix, a
+  pull-down from NOVDD on every sink gate, needs a new output-stage pin and is not drawn.
 

@@ -37,6 +37,4 @@ XCINT SUM VX sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=40 m=40
 XMRN VX RST SUM VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMRP VX RSTB SUM VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* WIRE ESTIMATES
-
 .ends drocal_integrator

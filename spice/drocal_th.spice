@@ -24,6 +24,4 @@ XMDP VH TRK VH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * on SUM, so that its substrate capacitance does not pull VH away from SUM.
 XCH VH SUM sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=4 m=4
 
-* WIRE ESTIMATES
-
 .ends drocal_th

@@ -1,0 +1,158 @@
+Architecture notes
+==================
+
+These notes record the channel as it is built, where it departs from the plan, and the
+budgets that the design is held to. Figures name the run that gave them.
+
+Signal path
+-----------
+
+The sequencer registers CODE at START and runs reset release, hold, cathodic phase,
+gap and anodic phase. During the cathodic phase the sink replica pulls its copy of the
+electrode current out of SUM, and the OTA ramps VX up across the 72.7 pF integrating
+capacitor. During the anodic phase the source replica returns it, and the comparator
+raises STOP when VX is back at the level that the hold capacitor stored. STOP sets the
+stop latch in drocal_ctl, which turns every source cascode gate off through the level
+shifters.
+
+Four blocks sit in one drawn cell, drocal_core: the output stage with its replicas,
+the integrator, the hold switch with its capacitor, and the comparator. drocal_bias and
+drocal_ctl stay schematics, and the sequencer runs as RTL through d_cosim.
+
+Offset storage
+--------------
+
+The comparator's offset is stored on the hold capacitor. The comparator has two
+preamplifier stages with diode and cross-coupled loads (gain 33 to 41 over corners), a
+small feedback transconductor tapped after them, and the former output and decision
+stages. While TRK is high, the transconductor's output AZ drives VH through the hold
+path, so the loop settles VH where the preamplifier balances (VH = VX0 - Vos). The hold
+capacitor (3.9 pF) still sits between VH and SUM, so the OTA's offset, its finite Gm and
+the reset's charge cancel as before. In the anodic phase the comparator trips at
+VX = VX0, and only the transconductor's and the output stage's offsets, divided by the
+preamplifier's gain, remain.
+
+The hold path is two switches in series. In hold their middle node is tied to SUM, so
+the switch on VH has only the stored few millivolts across it and does not leak, even
+with AZ at a rail. The transconductor is 7 % unbalanced on purpose, so STOP leads the
+crossing by about 0.1 mV and takes back the comparator's delay on a 14 mV/us ramp.
+
+The loop slews at about 0.17 V/us, so after power-up it needs about 6 us to pull VH from
+its start-up level. The first START must come at least 8 us after VDD is up. Between
+pulses the loop corrects only a few millivolts, well within one idle clock.
+
+Source replica
+--------------
+
+A P ladder and an N ladder do not track in this kit's model, so the source replica
+copies each main leg in P units, divides the copy through an N ladder built like the
+sink replica's, and reaches SUM through a cascoded mirror on VDD. Both copy ratios are
+near 1206 rather than 1000, and the ladder error cancels in kp/kn.
+
+The copy is 20:1 (2 x 2^k P units for bit k) and the chain's input diode is 2 x 2^k N
+units, so the chain divides 50:1 through the same 25-stage ladder of 2^k units a stage.
+The mirror on VDD uses 20/20 LVT units, in weak inversion, because the kit draws
+mismatch as a Vth shift alone and the LVT model ends at l = 20.2 um. Its Vsg at ss and
+0 C is 0.51 V.
+
+Budgets
+-------
+
+Imbalance at 1 mA and 20 us, where Qc is 20 nC and 1 mV at the comparator is 0.44 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Bound
+     - Share
+     - Held by
+   * - kp/kn - 1, systematic
+     - 0.15 %
+     - 0.15 %
+     - ``copy_ratio_error``, ``core_copy_ratio_error``
+   * - Comparator offset, systematic
+     - 0.3 mV
+     - 0.13 %
+     - ``comp_offset``
+   * - Hold pedestal
+     - 0.3 mV
+     - 0.13 %
+     - ``hold_pedestal``
+   * - Hold droop and VH - SUM drift
+     - 0.1 mV
+     - 0.04 %
+     - ``hold_drift``, ``hold_drift_channel``
+   * - Steering edges, four of 5 fC at SUM
+     - 20 fC
+     - 0.12 %
+     - ``edge_charge``
+   * - Stop path after the lead, about 15 ns at 1 mA
+     - 15 pC
+     - 0.08 %
+     - ``comp_delay``, ``stop_path_ctl``
+   * - Systematic sum
+     -
+     - 0.65 %
+     -
+   * - Comparator offset, sigma
+     - 0.5 mV
+     - 0.22 %
+     - ``comp_offset_sigma``
+   * - kp/kn - 1, sigma
+     - 0.4 %
+     - 0.4 %
+     - ``copy_ratio_sigma``
+   * - Worst of 20 samples, 2.2 sigma plus the systematic sum
+     -
+     - about 1.7 %
+     - ``imbalance_mismatch`` (4 %)
+
+A millivolt of ripple at the trip is 0.44 pp, so the 0.5 pp ripple row leaves little
+room for coupling into VX or VH.
+
+Quiescent current, idle with the clock running:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Part
+     - Current
+     - Reason
+   * - VHV
+     - vbn and vbp follower loads
+     - 80 and 81 uA
+     - set how fast the gate lines recover from the turn-on kick
+   * - VHV
+     - vcn_main and vcp_main followers
+     - 10 and 10 uA
+     - hold the main cascode gate lines while bits switch
+   * - VHV
+     - source copies
+     - 50 uA at full scale
+     - replicas conduct at all times, so the steering moves no channel charge
+   * - VHV
+     - references and cascode bias
+     - 12 uA
+     - IREF and ICAS, N and P
+   * - VHV
+     - total
+     - about 244 uA
+     - schematic device currents at tt, idle
+   * - VDD
+     - integrator, hold and comparator
+     - 35.6 to 38.2 uA
+     - ``analog_block_current`` over corners
+   * - VDD
+     - bias, VREF, DUMP and logic
+     - 17.2 uA at tt
+     - ``idle`` less the blocks above
+   * - VDD
+     - total, idle with the clock running
+     - 54.2 uA at tt
+     - ``iq_vdd`` (80 uA)
+
+CPU time of CI, measured with ``time`` on a clean clone:
+
+{cpu_budget}

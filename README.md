@@ -7,8 +7,8 @@ an interphase gap, and then drives an anodic phase that a continuous-time compar
 when the charge has balanced. Balance comes from dual-slope replica integration. A 1000:1
 replica of the electrode current charges a 72 pF MIM integrator during the cathodic
 phase, a track-and-hold returned to the integrator's own summing node stores the start
-voltage, and the comparator turns the source off directly when the integrator returns
-there. The output stage runs from 4.5 to 5.5 V and the rest from 1.71 to 1.89 V, over
+voltage less the comparator's own offset, and the comparator turns the source off
+directly when the integrator returns there. The output stage runs from 4.5 to 5.5 V and the rest from 1.71 to 1.89 V, over
 0 to 70 C, with no trim.
 
 ## Block diagram
@@ -23,11 +23,12 @@ there. The output stage runs from 4.5 to 5.5 V and the rest from 1.71 to 1.89 V,
  STOPPED      +-----+  latch state  +------------+              +-----------------+
                                           ^ STOP                        | SUM
                                           |                             v
-                                     +----------+   VH   +----+  VX  +--------------+
+                                     +----------+   VH   +----+  SUM +--------------+
                                      |   comp   |<-------| th |<-----|  integrator  |
-                                     | VX < VH  |<-------+-+--+------|  OTA + MIM   |
-                                     +----------+   VX     |  SUM    +--------------+
-                                                           +-- hold capacitor on SUM
+                                     | VX < VH  |--AZ--->|    |      |  OTA + MIM   |
+                                     |          |<-------------------|              |
+                                     +----------+   VX     |         +--------------+
+                                                           +-- hold capacitor, VH to SUM
  bias: IREF_N, IREF_P, ICAS_N, ICAS_P, IB_OTA, IB_CMP, VREF and DUMP to the blocks
 ```
 
@@ -35,14 +36,18 @@ there. The output stage runs from 4.5 to 5.5 V and the rest from 1.71 to 1.89 V,
 |---|---|---|---|
 | drocal_bias | spice/drocal_bias.spice | 1.8 V, 5 V outputs | Beta multiplier with start-up, PTAT plus CTAT LSB reference, 5 V current outputs, VREF, replica dump follower |
 | drocal_outstage | spice/drocal_outstage.spice | 5 V | Wide-swing cascode sink and source, binary main legs switched at their cascode gates, always-on replicas steered between SUM and DUMP. The source replica copies its leg 40:1 in P units and divides it through an N ladder built like the sink replica's, then reaches SUM through a mirror on VDD, so kn and kp are both near 1206 |
-| drocal_integrator | spice/drocal_integrator.spice | 1.8 V | Current-mirror OTA with LVT PMOS inputs, 72.7 pF cap_mim_m3_1 array, reset switch |
-| drocal_th | spice/drocal_th.spice | 1.8 V | Transmission gate with half-size dummies, 1.96 pF hold capacitor returned to SUM |
-| drocal_comp | spice/drocal_comp.spice | 1.8 V | Continuous-time comparator, STOP held low outside the anodic phase |
+| drocal_integrator | spice/drocal_integrator.spice | 1.8 V | Current-mirror OTA with LVT PMOS inputs, 72.7 pF cap_mim_m3_1 array, reset switch that settles within 0.4 us |
+| drocal_th | spice/drocal_th.spice | 1.8 V | Two switches in series from the comparator's storage output AZ to VH, middle node tied to SUM in hold, half-size dummies, 3.9 pF hold capacitor returned to SUM |
+| drocal_comp | spice/drocal_comp.spice | 1.8 V | Continuous-time comparator with two preamplifier stages, a storage transconductor that settles VH at its own trip point while the hold tracks, STOP held low outside the anodic phase |
 | drocal_ctl | spice/drocal_ctl.spice | 1.8 V and 5 V | Kit-cell input buffers, stop latch, phase gating, level shifters with a VDD-absent off state, switch drivers |
 | drocal_seq | rtl/drocal_seq.sv | 1.8 V logic | Phase sequencer, run in ngspice through d_cosim and Icarus |
 
-spice/drocal_channel.spice only connects the blocks. It carries estimated wire loads on
-the nets between blocks until the core is drawn.
+The output stage, integrator, hold and comparator are drawn as one cell, drocal_core
+(spice/drocal_core.spice), by the Magic script layout/drocal_core.tcl. Every channel
+bench simulates its merged extraction, built in CI. spice/drocal_channel.spice only
+connects the core with the bias, the control block and the sequencer.
+
+![drocal_core layout](doc/drocal_core.png)
 
 ## Results
 
@@ -94,19 +99,24 @@ are in doc/design_review.rst, and the failures met in design in doc/failures.rst
 
 | Command | What it does |
 |---|---|
-| `make pulse` | The main job: a full-scale pulse of 50 us a phase at the typical corner, from schematics, printing `imbalance_pct` |
-| `make test` | The tests: known-answer cases of the imbalance and ripple measurements |
+| `make pulse` | The main job: a full-scale pulse of 50 us a phase at the typical corner, on the extracted core, printing `imbalance_pct` |
+| `make test` | The tests: known-answer cases of the imbalance, window and ripple measurements |
+| `make layout extract` | The drawn core into build/layout, and its merged extraction into build/extracted |
 | `make sim BENCH=droop CORNER=ss` | One bench at one corner |
-| `make signoff` | The whole sign-off run, as CI runs it |
+| `make signoff` | The sign-off run of the channel, as CI runs it |
+| `make crossings` | Each block's shortest bench at the crossings of the ranges, outside CI |
+| `make lowcode` | A 20-sample mismatch run of a code-2 pulse, outside CI |
 
-CI runs `bash .ci/run`, which checks the tools, installs pytest, runs `make test`, runs
-`signoff run` on each configuration in signoff/, and prints signoff/pending.
+CI runs `bash .ci/run`, which checks the tools, installs pytest, builds the sequencer, the
+layout and its extraction, runs `make test`, runs `signoff run` on each configuration in
+signoff/ (signoff/drocal.toml for the channel, signoff/drocal_core.toml for the drawn
+core's DRC, LVS and a row on the core alone), and prints signoff/pending.
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE's d_cosim and the Icarus shim (ivlng), Icarus
-Verilog 13, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the
-project's sign-off command. `signoff run` ends on one verdict line, and only
+Verilog, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with
+pytest, and `signoff`, the project's sign-off command. `signoff run` ends on one verdict line, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on
 signoff/pending, which lists every figure not yet met and every part not yet built.
 

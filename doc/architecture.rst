@@ -55,6 +55,56 @@ The mirror on VDD uses 20/20 LVT units, in weak inversion, because the kit draws
 mismatch as a Vth shift alone and the LVT model ends at l = 20.2 um. Its Vsg at ss and
 0 C is 0.51 V.
 
+Mismatch
+--------
+
+Contributors to the imbalance spread at full scale and 20 us, each from 20 fixed seeds
+at tt in the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Sigma of its own figure
+     - Imbalance sigma
+     - Run
+   * - Comparator offset after storage
+     - 0.326 mV
+     - 0.14 %
+     - ``comp_offset``, schematic
+   * - kp/kn - 1 (kp 0.42 %, kn 0.08 % in a block run)
+     - 0.431 %
+     - 0.43 %
+     - ``copy_ratio``, schematic
+   * - Sum in quadrature
+     -
+     - 0.45 %
+     -
+   * - Channel
+     -
+     - 0.52 % (mean +0.37 %, worst 1.334 %)
+     - ``pulse_fs_20us``, extracted core
+
+Before this change the comparator alone gave 5.46 mV (2.40 %) and kp/kn 0.68 %.
+
+Drawn core
+----------
+
+drocal_core is drawn by ``layout/drocal_core.tcl``, which places Magic's generated
+devices in rows and joins them on met2 tracks, met3 risers and met4 trunks. Each main
+leg is 2^k devices of 40 fingers, each ladder stage one device of 2^k fingers, and each
+bit's replica ladder sits between the halves of its main-leg rows, with a dummy at
+every row end. The integrator's 40 MIM units have a ring of dummy units, and the OTA's
+input pair is placed A-B-B-A. The comparator's input pair is drawn side by side, since
+its offset is stored. The cell is about 1.3 mm by 3.4 mm (4.5 mm2) and is not
+compacted.
+
+``layout/extract.tcl`` extracts capacitance and coupling the way signoff does, with
+parallel devices merged, and ``layout/merge_mult.py`` gives every merged device mult
+equal to M. The merged netlist has 544 MOS lines, 237 MIM units and about 4,000
+capacitors. SUM carries 0.78 pF to VSS, and 11 to 65 fF to each switch line that runs
+beside it (SNK, SNKB and TRKB).
+
 Budgets
 -------
 
@@ -153,6 +203,11 @@ Quiescent current, idle with the clock running:
      - 54.2 uA at tt
      - ``iq_vdd`` (80 uA)
 
-CPU time of CI, measured with ``time`` on a clean clone:
-
-{cpu_budget}
+The first ``.ci/run`` on a clean clone of this work took 54 min on 8 cores and 210
+CPU-minutes (user plus sys, measured with ``time``), while 60 CPU-minutes of crossing
+and low-code runs shared the machine. That is over the 200 CPU-minute budget. Most of it
+is the ripple bench (48 pulses), the 20 mismatch samples of ``pulse_fs_20us`` and of
+``copy_ratio``, and the drawn core's DRC (18 min in Magic and KLayout), so the next cuts
+are in the cost of each ripple pulse and in the core's DRC time. A second clean-clone
+run, with signoff/pending brought up to date, ended SIGNOFF OPEN on the channel
+configuration. The first run's core configuration ended SIGNOFF PASS.

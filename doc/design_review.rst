@@ -293,11 +293,13 @@ corner. Each repair and what covers it:
      - At ff, 70 C and 4.5 V the electrode ends 30 mV inside the compliance point.
      - serious
      - Not fixed. It stands in ``signoff/pending``.
-     - crossing runs (doc/crossings.rst)
+     - ``make crossings``, recorded in the Crossings notes
    * - 12
      - CI took 326 CPU-minutes against 200.
      - serious
      - Pin buffers removed from the channel, a coarser time-step cap in ``ctl_stop``.
+       The drawn core's DRC and the later pulse start added back, and the first clean
+       run took 210 CPU-minutes, so the budget is not met yet.
      - CI time in the README
 
 Review of offset storage and the wider source copy

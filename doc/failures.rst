@@ -177,6 +177,10 @@ Benches
   separate finds of VH and SUM.
 - **ctl_stop took 14 CPU-minutes.** A 0.1 ns print step over 8 us also capped the time
   step. A 0.25 ns cap agrees within 0.07 ns and takes a quarter of the time.
+- **Ripple base runs disagree by 0.036 pp.** With the ripple amplitude at zero, the
+  base run of phase 0.5 read 0.327 % and the others 0.363 %, because the square
+  source's delay still moves the solver's breakpoints. That much of each shift is
+  numerical. It is open, and the shift is still taken against each phase's own base.
 - **Channel runs spent time in pin buffers.** The 46 kit buffers on the sequencer's pins
   and status outputs fed no analog block. Without them a 20 us pulse takes 38 s on one
   thread instead of about 100 s.
@@ -189,7 +193,7 @@ Open
   and a kp/kn sigma of 0.68 %. Attempt 1 stored the comparator's trip point on the hold
   capacitor (0.257 mV sigma at tt over 20 seeds), doubled the source copy and grew the
   VDD mirror (kp/kn 0.431 %). The clean-clone CI run on the extracted core then gave a
-  worst of 1.334 % over the 20 samples (sigma near 0.48 %), so the row is met and this
+  worst of 1.334 % over the 20 samples (sigma 0.52 %, mean +0.37 %), so the row is met and this
   entry is closed.
 - **Electrode current during the VDD ramp.** With VHV up, the electrode carries a 1.77 uA
   peak at 43.9 us while VDD ramps from 40 to 50 us, against the project's own 1 uA row.
@@ -197,4 +201,15 @@ Open
   them up to about 0.31 V through the 2520 cascode units. Near VDD = 0.65 V xsink_off
   turns on, the gates fall within 0.4 us and couple 1.77 uA back into ELEC. The fix, a
   pull-down from NOVDD on every sink gate, needs a new output-stage pin and is not drawn.
+- **Fixed charge at low codes on the extracted core.** ``bit_weights`` reads 100 % for
+  bit 0 alone (it stops at once) and 56 to 72 pC short for bits 1 to 4, against 1.83 %
+  worst on the first schematic. ``make lowcode`` (a code-2 pulse of 20 us at tt, 20
+  samples on the extracted core) gave 11.6 % without mismatch, a worst of 19.4 % and a
+  sigma of 7.1 %. The full-scale pulse carries the same charge of about 70 pC (0.36 % at
+  20 us, against 0.14 % on the schematic). About 0.7 mV reaches the comparator after the
+  hold opens. The drawn core couples TRKB into SUM with 11 fF, which is about 0.27 mV on
+  the hold edge, and the rest is not traced. SUM must be shielded from the switch lines
+  in the layout.
+- **VH - SUM drift on the extracted core.** -0.199 mV at ff on the 20 us pulse and
+  -0.127 mV on the 50 us pulse at ff with high-resistance passives, against 0.1 mV.
 

@@ -51,49 +51,72 @@ connects the core with the bias, the control block and the sequencer.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, and none yet from
-an extracted layout. "Full run" is `signoff run signoff/drocal.toml`, as `.ci/run` ran
-it on a clean clone of this tree. The corners are tt (1.8 V, 5 V, 27 C), ss (1.71 V, 4.5 V, 0 C, high
-R and C) and ff (1.89 V, 5.5 V, 70 C, low R and C).
+The figures below come from one run of `.ci/run` on a clean clone of this tree (the
+"CI run"), where `signoff run signoff/drocal.toml` simulated every channel bench with the
+merged extraction of the drawn core (drocal_core) and the schematics of drocal_bias and
+drocal_ctl. Block benches of the output stage, integrator, hold and comparator simulate
+their schematics, and say so in the column "From". The corners are tt (1.8 V, 5 V,
+27 C), ss (1.71 V, 4.5 V, 0 C, high R and C) and ff (1.89 V, 5.5 V, 70 C, low R and C).
 
-| Row | Limit | Result | Where | Run |
+| Row | Limit | Result | Where | From |
 |---|---|---|---|---|
-| Imbalance, 1 mA for 20 us, typical | at most 1 % | 0.143 % | tt | full run, pulse_fs_20us |
-| Imbalance, full scale for 20 us | at most 2.5 % | 0.570 % | worst of tt, ss, ff (ss) | full run, pulse_fs_20us |
-| Imbalance, worst of 20 mismatch samples | at most 4 % | 6.11 %, not met | tt | full run, pulse_fs_20us |
-| Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.106 pp | tt, worst of 8 phases with 25 ns steps | full run, ripple |
-| Main function, full scale for 50 us, typical | at most 1 % | 0.040 % | tt | full run, pulse_fs_50us |
-| Main function, full scale for 50 us | at most 2.5 % | 0.283 % | worst of tt, ss, ff (ss) | full run, pulse_fs_50us |
-| Droop, full scale over 50 us | at most 2 % (1 % stretch) | 0.304 % | worst of tt, ss, ff (ff) | full run, droop |
-| Integrator phase margin | at least 55 deg | 87.2 deg | worst of tt, ss, ff (ss) | full run, integrator_pm |
-| Bias start-up, 1 us and 100 us ramps | started | started | tt, ss, ff | full run, bias_startup |
-| VDD quiescent current | at most 80 uA | 51.3 uA | tt | full run, idle |
-| VHV quiescent current | none | 229 uA | tt | full run, idle |
+| Imbalance, 1 mA for 20 us, typical | at most 1 % | 0.363 % | tt | extracted core, pulse_fs_20us |
+| Imbalance, full scale for 20 us | at most 2.5 % | 0.627 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
+| Imbalance, worst of 20 mismatch samples | at most 4 % | 1.334 % (sigma 0.52 %) | tt | extracted core, pulse_fs_20us |
+| Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.409 pp | tt, worst of 8 phases with 25 ns steps | extracted core, ripple |
+| Main function, full scale for 50 us, typical | at most 1 % | 0.144 % | tt | extracted core, pulse_fs_50us |
+| Main function, full scale for 50 us | at most 2.5 % | 0.300 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_50us |
+| Imbalance at every corner, stretch | at most 1 % | 0.627 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
+| Droop, full scale over 50 us | at most 2 % | 1.391 % | worst of tt, ss, ff (ss) | schematic, droop |
+| Droop, stretch | at most 1 % | 1.391 %, not met | ss | schematic, droop |
+| Integrator phase margin | at least 55 deg | 75.7 deg | worst of tt, ss, ff (tt) | schematic, integrator_pm |
+| Bias start-up, 1 us and 100 us ramps | started | started | tt, ss, ff | schematic, bias_startup |
+| VDD quiescent current | at most 80 uA | 54.2 uA | tt | extracted core, idle |
+| VHV quiescent current | none | 254 uA | tt | extracted core, idle |
 | Model against transistors | at most 0.5 pp | not built | | |
 | Sequencer bench, reset test, flow | | not built | | |
 
 The project's own rows check the design review's findings:
 
-| Row | Limit | Result | Where | Run |
+| Row | Limit | Result | Where | From |
 |---|---|---|---|---|
-| kp/kn - 1 at full scale, SUM at VREF | within 0.15 % | -0.112 % to +0.095 % | tt, ss, ff, each at 0 and 70 C | full run, copy_ratio |
-| Charge into SUM, worst steering edge | at most 5 fC | 4.19 fC | ff | full run, edge_charge |
-| Full-scale current | 0.85 to 1.17 mA | 0.888 to 1.152 mA | tt, ss, ff, each at 0 and 70 C | full run, bias_dc |
-| Comparator delay, 14 mV/us ramp | at most 25 ns | 24.7 ns | ff | full run, comp_delay |
-| Comparator systematic offset | within 0.3 mV | -0.015 mV | ss | full run, comp_delay |
-| Hold pedestal, hold droop over 110 us | within 0.3 mV | -0.004 mV, 0.136 mV | ff | full run, th_pedestal |
-| STOP to level-shifted source switch | at most 15 ns | 1.58 ns | ss | full run, ctl_stop |
-| Electrode current, VDD absent and VDD ramp | at most 1 uA | 1.77 uA, not met | tt, VHV first | full run, supply_seq |
-| Electrode current while VHV ramps | at most 10 uA | 3.90 uA | tt, VHV first | full run, supply_seq |
-| Highest 1.8 V net during the ramps | at most 1.95 V | 1.80 V | tt, both orders | full run, supply_seq |
-| Second of two consecutive pulses | at most 2.5 % | 0.143 % | tt | full run, two_pulse |
-| Each bit alone, worst imbalance | at most 10 % | 1.83 % | tt | full run, bit_weights |
-| Each bit alone, main current against its weight | within 5 % | 0.086 % | tt | full run, bit_weights |
+| kp/kn - 1, SUM at VREF, 0.85, 1.00 and 1.17 mA | within 0.15 % | -0.123 % to +0.110 % | tt, ss, ff, each at 0 and 70 C | schematic, copy_ratio |
+| kp/kn - 1, mismatch sigma | at most 0.4 % | 0.431 %, not met | tt, 20 samples | schematic, copy_ratio |
+| kp/kn - 1 of the drawn core alone | within 0.15 % | -0.110 % to +0.056 % | tt, ss, ff, each at 0 and 70 C | extracted core, core_copy_ratio (signoff/drocal_core.toml) |
+| Turn-on overshoot | at most 5 % | 7.89 %, not met | ff (3.1 % at tt) | schematic, droop |
+| Charge into SUM, worst steering edge | at most 5 fC | 3.94 fC | ff | schematic, edge_charge |
+| Full-scale current, smaller and larger of sink and source | 0.85 to 1.17 mA | 0.886 to 1.154 mA | tt, ss, ff, each at 0 and 70 C | extracted core, bias_dc |
+| VX peak, 50 us full scale | at most 1.51 V | 1.345 V | ff | extracted core, pulse_fs_50us |
+| Charge in the last microsecond of the window | at most 2 pC | 0.038 pC | ff | extracted core, pulse_fs_20us |
+| Comparator delay, 14 mV/us ramp | at most 25 ns | 20.0 ns | tt | schematic, comp_delay |
+| Comparator systematic offset | within 0.3 mV | +0.131 mV | ss | schematic, comp_delay |
+| Comparator offset after storage, mismatch sigma | at most 0.5 mV | 0.326 mV | tt, 20 samples | schematic, comp_offset |
+| Storage loop settling, phase margin | within 0.05 mV, at least 55 deg | 0 mV, 64.3 deg | tt | schematic, comp_offset, comp_loop |
+| Integrator reset | at most 0.5 us | 0.32 us | ss | schematic, th_pedestal |
+| VH - SUM drift, block bench | within 0.1 mV | 0.042 mV | ff | schematic, th_pedestal |
+| VH - SUM drift, 20 us pulse | within 0.1 mV | -0.199 mV, not met | ff (-0.050 mV at tt) | extracted core, pulse_fs_20us |
+| Integrator, hold and comparator current | at most 40 uA | 38.2 uA | ff | schematic, th_pedestal |
+| Hold pedestal, hold droop over 110 us | within 0.3 mV | -0.147 mV, 0.070 mV | ff | schematic, th_pedestal |
+| STOP to level-shifted source switch | at most 15 ns | 1.64 ns | ss | schematic, ctl_stop |
+| Electrode current, VDD absent and VDD ramp | at most 1 uA | 5.57 uA, not met | tt, VHV first | extracted core, supply_seq |
+| Electrode current while VHV ramps | at most 10 uA | 5.66 uA | tt, VHV first | extracted core, supply_seq |
+| Highest 1.8 V net during the ramps | at most 1.95 V | 1.80 V | tt, both orders | extracted core, supply_seq |
+| Second of two consecutive pulses | at most 2.5 % | 0.364 % | tt | extracted core, two_pulse |
+| Each bit alone, worst imbalance | at most 10 % | 100 %, not met (bit 0) | tt | extracted core, bit_weights |
+| Each bit alone, main current against its weight | within 5 % | 0.81 % | tt | extracted core, bit_weights |
 
-Full scale is 0.999 mA at tt, at 0 and at 70 C, and kn and kp lie between 1176 and 1230
-with kp within 0.12 % of kn (schematic, full run, copy_ratio). Rows that are not met, and parts not built yet, stand
-in signoff/pending with their figures and reasons. The design review and its coverage
-are in doc/design_review.rst, and the failures met in design in doc/failures.rst.
+The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error,
+and matches its schematic in LVS, in signoff/drocal_core.toml, which also catches the
+planted layout fault (a sink ladder stage's gate moved from vbn to vcn).
+
+Rows that are not met, and parts not built yet, stand in signoff/pending with their
+figures and reasons. The worst of them is a fixed charge of about 70 pC that reaches
+the integrator after the hold opens on the extracted core. It costs 0.36 % at full
+scale and 20 us, but it stops bit 0 alone at once and puts a code-2 pulse 11.6 % out
+(`make lowcode`). The notes in doc/ hold the Architecture notes, the Design review with
+its coverage, the Design failures, and the Crossings. The channel needs 8 us after power-up
+before its first START, while the comparator's storage loop pulls VH from its
+start-up level.
 
 ## Commands
 
@@ -122,7 +145,13 @@ signoff/pending, which lists every figure not yet met and every part not yet bui
 
 ## Run time
 
-One `pulse_fs_50us` run from schematics takes 2 min 33 s on one thread (`make pulse`,
-on the 8-core machine that CI runs on), against a target of 4 minutes. The whole of
-`.ci/run` on a clean clone took 23 min on 8 cores, 166 CPU-minutes, most of them in the
-ripple bench (six pulses at each of eight phases) and the 20 mismatch samples.
+A 20 us full-scale pulse took 38 s on one thread from schematics on an idle machine,
+and 77 s on the extracted core in the CI run, where eight runs shared the 8 cores.
+`make pulse` (50 us a phase) took 215 s there. The first `.ci/run` on a clean clone of this work took 54 min on 8 cores and 210
+CPU-minutes (user plus sys, measured with `time`), while 60 CPU-minutes of crossing and
+low-code runs shared the machine. That is over the 200 CPU-minute budget. Most of it is
+the ripple bench (48 pulses), the 20 mismatch samples of `pulse_fs_20us` and of
+`copy_ratio`, and the drawn core's DRC (18 min in Magic and KLayout), so the next cuts
+are in the cost of each ripple pulse and in the core's DRC time. A second clean-clone
+run, with signoff/pending brought up to date, ended SIGNOFF OPEN on the channel
+configuration. The first run's core configuration ended SIGNOFF PASS.

@@ -208,6 +208,6 @@ CPU-minutes (user plus sys, measured with ``time``), while 60 CPU-minutes of cro
 and low-code runs shared the machine. That is over the 200 CPU-minute budget. Most of it
 is the ripple bench (48 pulses), the 20 mismatch samples of ``pulse_fs_20us`` and of
 ``copy_ratio``, and the drawn core's DRC (18 min in Magic and KLayout), so the next cuts
-are in the cost of each ripple pulse and in the core's DRC time. A second clean-clone
-run, with signoff/pending brought up to date, ended SIGNOFF OPEN on the channel
-configuration. The first run's core configuration ended SIGNOFF PASS.
+are in the cost of each ripple pulse and in the core's DRC time. A second clean-clone run, with signoff/pending brought up to date, took 54 min and 243
+CPU-minutes, part of it alongside the end of the first, and ended OPEN on drocal, PASS
+on drocal_core:.

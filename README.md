@@ -153,5 +153,5 @@ low-code runs shared the machine. That is over the 200 CPU-minute budget. Most o
 the ripple bench (48 pulses), the 20 mismatch samples of `pulse_fs_20us` and of
 `copy_ratio`, and the drawn core's DRC (18 min in Magic and KLayout), so the next cuts
 are in the cost of each ripple pulse and in the core's DRC time. A second clean-clone run, with signoff/pending brought up to date, took 54 min and 243
-CPU-minutes, part of it alongside the end of the first, and ended OPEN on drocal, PASS
-on drocal_core:.
+CPU-minutes, part of it alongside the end of the first, and ended SIGNOFF OPEN on the
+channel and SIGNOFF PASS on the core.

@@ -16,6 +16,12 @@ ce e_interface e_return 100n
 rbench e_return e_mid 100
 vmid e_mid 0 {vhv/2}
 
+* START STATE
+* The sequencer's outputs are low at the operating point, so the hold is open there and VH
+* floats. VH starts near its stored level instead, so a pulse can start 4 us after t = 0.
+* From a free VH the storage loop needs about 8 us (see the README).
+.ic v(xdut.xcore.vh)=0.6
+
 * CLOCK AND RESET
 * Every logic input comes through 1 kOhm with 5 ns edges. Clock rising edges fall at k + 0.5 us.
 vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)

@@ -122,8 +122,8 @@ let hi_err_lim_pct = 100*((i(velec_src_lim)/i(vsum_src_lim))/(i(velec_sink_lim)/
 let hi_sink_lim_drop_pct = 100*(1-i(velec_sink_lim)/i(velec_sink_mid))
 let hi_src_lim_drop_pct = 100*(1-i(velec_src_lim)/i(velec_src_mid))
 print hi_isink_ma hi_err_mid_pct hi_err_lim_pct hi_sink_lim_drop_pct hi_src_lim_drop_pct
-* kp_kn_err_pct: the value of largest magnitude over the three currents, mid-swing and
-* compliance limit; kp_kn_mid_err_pct: 1.00 mA at mid-swing alone, for the mismatch sigma
+* kp_kn_err_pct is the value of largest magnitude over the three currents, at mid-swing
+* and at the compliance limit.
 let e1 = op1.err_mid_pct
 let e2 = op1.err_lim_pct
 let e3 = op2.lo_err_mid_pct
@@ -138,7 +138,6 @@ let w = (abs(e5) gt abs(w))*e5 + (abs(e5) le abs(w))*w
 let w = (abs(e6) gt abs(w))*e6 + (abs(e6) le abs(w))*w
 let kp_kn_err_pct = w
 let kp_kn_err_abs_pct = abs(w)
-let kp_kn_mid_err_pct = e1
-print kp_kn_err_pct kp_kn_err_abs_pct kp_kn_mid_err_pct
+print kp_kn_err_pct kp_kn_err_abs_pct
 .endc
 .end

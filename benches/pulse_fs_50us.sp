@@ -5,7 +5,7 @@ Full-scale biphasic pulse of 50 us a phase
 .include ../spice/drocal_ctl.spice
 .include ../spice/drocal_channel.spice
 .param vdd=1.8 vhv=5.0
-.param code=63 cw=50 ipd=5 tmo=4 t_start=8.2u ripple_pp=0 ripple_delay=0
+.param code=63 cw=50 ipd=5 tmo=4 t_start=4.2u ripple_pp=0 ripple_delay=0
 .include channel_pins.inc
 .include channel.inc
 
@@ -15,12 +15,14 @@ Full-scale biphasic pulse of 50 us a phase
 .meas tran t_stop when v(xdut.stop_latch)=0.9 rise=1
 
 * INTEGRATOR START AND HOLD DRIFT
-* The hold opened one clock before the cathodic edge. VH must follow SUM from there to the trip.
+* The hold opened one clock before the cathodic edge. VH must follow SUM from there to the
+* trip. Both are read where VX falls through VH, tens of ns before the decision, because SUM
+* steps once the source turns off and the stop latch edge would catch it halfway.
 .meas tran vx_cath_start_v find v(xdut.xcore.vx) when v(xdut.cath_a)=0.9 rise=1
 .meas tran vh_start find v(xdut.xcore.vh) when v(xdut.cath_a)=0.9 rise=1
 .meas tran sum_start find v(xdut.xcore.sum) when v(xdut.cath_a)=0.9 rise=1
-.meas tran vh_trip find v(xdut.xcore.vh) when v(xdut.stop_latch)=0.9 rise=1
-.meas tran sum_trip find v(xdut.xcore.sum) when v(xdut.stop_latch)=0.9 rise=1
+.meas tran vh_trip find v(xdut.xcore.vh) when v(xdut.xcore.vx)=v(xdut.xcore.vh) fall=1 td={t_start + 2.3u + (cw + ipd)*1u}
+.meas tran sum_trip find v(xdut.xcore.sum) when v(xdut.xcore.vx)=v(xdut.xcore.vh) fall=1 td={t_start + 2.3u + (cw + ipd)*1u}
 .meas tran vh_sum_drift_mv param='(vh_trip-sum_trip-vh_start+sum_start)*1e3'
 * VX starts from a free operating point, so its peak is taken from the cathodic edge.
 .meas tran vx_peak_v max v(xdut.xcore.vx) from={t_start+2.3u}

@@ -38,7 +38,7 @@ xcore vdd 0 vhv elec dump vref iref_n icas_n iref_p icas_p ib_ota ib_cmp
 + snk snk snk snk snk snk snkb snkb snkb snkb snkb snkb
 + src src src src src src srcb srcb srcb srcb srcb srcb
 + srch srch srch srch srch srch srchb srchb srchb srchb srchb srchb
-+ rst rstb trk trkb en stop drocal_core
++ rst rstb trk trkb en stop 0 drocal_core
 cstop stop 0 10f
 
 * DUMP STEPS

@@ -19,7 +19,7 @@ vsum_sink_mid sum_sink_mid 0 0.6
 xsink_mid vhv vdd 0 elec_sink_mid sum_sink_mid dump refn_sink_mid casn_sink_mid refp_sink_mid casp_sink_mid
 + high high high high high high 0 0 0 0 0 0
 + 0 0 0 0 0 0 high high high high high high
-+ 0 0 0 0 0 0 vhv vhv vhv vhv vhv vhv drocal_outstage
++ 0 0 0 0 0 0 vhv vhv vhv vhv vhv vhv 0 drocal_outstage
 
 * SOURCE AT MID-SWING
 irefn_src_mid vhv refn_src_mid 3.968u
@@ -31,7 +31,7 @@ vsum_src_mid sum_src_mid 0 0.6
 xsrc_mid vhv vdd 0 elec_src_mid sum_src_mid dump refn_src_mid casn_src_mid refp_src_mid casp_src_mid
 + 0 0 0 0 0 0 high high high high high high
 + high high high high high high 0 0 0 0 0 0
-+ vhv vhv vhv vhv vhv vhv 0 0 0 0 0 0 drocal_outstage
++ vhv vhv vhv vhv vhv vhv 0 0 0 0 0 0 0 drocal_outstage
 
 .control
 op

@@ -21,7 +21,7 @@ vsum_sink_mid sum_sink_mid 0 0.6
 xsink_mid vhv vdd 0 elec_sink_mid sum_sink_mid dump refn_sink_mid casn_sink_mid refp_sink_mid casp_sink_mid
 + high high high high high high 0 0 0 0 0 0
 + 0 0 0 0 0 0 high high high high high high
-+ 0 0 0 0 0 0 vhv vhv vhv vhv vhv vhv drocal_outstage
++ 0 0 0 0 0 0 vhv vhv vhv vhv vhv vhv 0 drocal_outstage
 
 * SINK AT THE COMPLIANCE LIMIT
 irefn_sink_lim vhv refn_sink_lim {3.968u*bias_scale}
@@ -33,7 +33,7 @@ vsum_sink_lim sum_sink_lim 0 0.6
 xsink_lim vhv vdd 0 elec_sink_lim sum_sink_lim dump refn_sink_lim casn_sink_lim refp_sink_lim casp_sink_lim
 + high high high high high high 0 0 0 0 0 0
 + 0 0 0 0 0 0 high high high high high high
-+ 0 0 0 0 0 0 vhv vhv vhv vhv vhv vhv drocal_outstage
++ 0 0 0 0 0 0 vhv vhv vhv vhv vhv vhv 0 drocal_outstage
 
 * SOURCE AT MID-SWING
 irefn_src_mid vhv refn_src_mid {3.968u*bias_scale}
@@ -45,7 +45,7 @@ vsum_src_mid sum_src_mid 0 0.6
 xsrc_mid vhv vdd 0 elec_src_mid sum_src_mid dump refn_src_mid casn_src_mid refp_src_mid casp_src_mid
 + 0 0 0 0 0 0 high high high high high high
 + high high high high high high 0 0 0 0 0 0
-+ vhv vhv vhv vhv vhv vhv 0 0 0 0 0 0 drocal_outstage
++ vhv vhv vhv vhv vhv vhv 0 0 0 0 0 0 0 drocal_outstage
 
 * SOURCE AT THE COMPLIANCE LIMIT
 irefn_src_lim vhv refn_src_lim {3.968u*bias_scale}
@@ -57,7 +57,7 @@ vsum_src_lim sum_src_lim 0 0.6
 xsrc_lim vhv vdd 0 elec_src_lim sum_src_lim dump refn_src_lim casn_src_lim refp_src_lim casp_src_lim
 + 0 0 0 0 0 0 high high high high high high
 + high high high high high high 0 0 0 0 0 0
-+ vhv vhv vhv vhv vhv vhv 0 0 0 0 0 0 drocal_outstage
++ vhv vhv vhv vhv vhv vhv 0 0 0 0 0 0 0 drocal_outstage
 
 * OFF WITH VDD ABSENT, NO BIAS, SRCH LOW
 * The bias pins are left on 1 GOhm, as the unpowered bias block leaves them.
@@ -70,7 +70,7 @@ vsum_off_high sum_off_high 0 0.6
 xoff_high vhv 0 0 elec_off_high sum_off_high dump refn_off_high casn_off_high refp_off_high casp_off_high
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 drocal_outstage
++ 0 0 0 0 0 0 0 0 0 0 0 0 vhv drocal_outstage
 rrefn_off_low refn_off_low 0 1g
 rcasn_off_low casn_off_low 0 1g
 rrefp_off_low refp_off_low 0 1g
@@ -80,7 +80,7 @@ vsum_off_low sum_off_low 0 0.6
 xoff_low vhv 0 0 elec_off_low sum_off_low dump refn_off_low casn_off_low refp_off_low casp_off_low
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 drocal_outstage
++ 0 0 0 0 0 0 0 0 0 0 0 0 vhv drocal_outstage
 
 .control
 * one operating point at each full-scale current; the mismatch draw stays across reset

@@ -26,7 +26,7 @@ xsink vdd 0 vhv elec_sink dump_sink vref refn_sink casn_sink refp_sink casp_sink
 + high high high high high high 0 0 0 0 0 0
 + 0 0 0 0 0 0 high high high high high high
 + 0 0 0 0 0 0 vhv vhv vhv vhv vhv vhv
-+ high 0 high 0 0 stop_sink drocal_core
++ high 0 high 0 0 stop_sink 0 drocal_core
 
 * SOURCE LEG, SINK REPLICA
 irefn_src vhv refn_src 3.968u
@@ -42,7 +42,7 @@ xsrc vdd 0 vhv elec_src dump_src vref refn_src casn_src refp_src casp_src
 + 0 0 0 0 0 0 high high high high high high
 + high high high high high high 0 0 0 0 0 0
 + vhv vhv vhv vhv vhv vhv 0 0 0 0 0 0
-+ high 0 high 0 0 stop_src drocal_core
++ high 0 high 0 0 stop_src 0 drocal_core
 
 .control
 op

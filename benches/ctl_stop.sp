@@ -18,7 +18,7 @@ xctl vdd 0 vhv low anod low low high high high high high high stop
 + snk0 snk1 snk2 snk3 snk4 snk5 snkb0 snkb1 snkb2 snkb3 snkb4 snkb5
 + src0 src1 src2 src3 src4 src5 srcb0 srcb1 srcb2 srcb3 srcb4 srcb5
 + srch0 srch1 srch2 srch3 srch4 srch5 srchb0 srchb1 srchb2 srchb3 srchb4 srchb5
-+ rst rstb trk trkb en stopped drocal_ctl
++ rst rstb trk trkb en stopped novdd drocal_ctl
 
 * LOADS
 * Gate loads of the output stage's switches, estimated

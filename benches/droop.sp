@@ -65,7 +65,7 @@ rsrchb5_sink srchb_sink_d srchb5_sink 1k
 xsink vhv vdd 0 elec_sink sum_sink dump_sink iref_n_sink icas_n_sink iref_p_sink icas_p_sink
 + snk0_sink snk1_sink snk2_sink snk3_sink snk4_sink snk5_sink snkb0_sink snkb1_sink snkb2_sink snkb3_sink snkb4_sink snkb5_sink
 + src0_sink src1_sink src2_sink src3_sink src4_sink src5_sink srcb0_sink srcb1_sink srcb2_sink srcb3_sink srcb4_sink srcb5_sink
-+ srch0_sink srch1_sink srch2_sink srch3_sink srch4_sink srch5_sink srchb0_sink srchb1_sink srchb2_sink srchb3_sink srchb4_sink srchb5_sink drocal_outstage
++ srch0_sink srch1_sink srch2_sink srch3_sink srch4_sink srch5_sink srchb0_sink srchb1_sink srchb2_sink srchb3_sink srchb4_sink srchb5_sink 0 drocal_outstage
 
 * SOURCING STAGE
 xbias_source vdd 0 vhv vref_source dump_source iref_n_source icas_n_source iref_p_source icas_p_source ib_ota_source ib_cmp_source drocal_bias
@@ -124,7 +124,7 @@ rsrchb5_source srchb_source_d srchb5_source 1k
 xsource vhv vdd 0 elec_source sum_source dump_source iref_n_source icas_n_source iref_p_source icas_p_source
 + snk0_source snk1_source snk2_source snk3_source snk4_source snk5_source snkb0_source snkb1_source snkb2_source snkb3_source snkb4_source snkb5_source
 + src0_source src1_source src2_source src3_source src4_source src5_source srcb0_source srcb1_source srcb2_source srcb3_source srcb4_source srcb5_source
-+ srch0_source srch1_source srch2_source srch3_source srch4_source srch5_source srchb0_source srchb1_source srchb2_source srchb3_source srchb4_source srchb5_source drocal_outstage
++ srch0_source srch1_source srch2_source srch3_source srch4_source srch5_source srchb0_source srchb1_source srchb2_source srchb3_source srchb4_source srchb5_source 0 drocal_outstage
 
 .save i(vprobe_sink) i(vprobe_source) i(vsum_sink) i(vsum_source) v(elec_sink) v(elec_source)
 .tran 20n 53u

@@ -75,7 +75,7 @@ rsrchb5 srchb5_d srchb5 1k
 xstage vhv vdd 0 elec sum dump iref_n icas_n iref_p icas_p
 + snk0 snk1 snk2 snk3 snk4 snk5 snkb0 snkb1 snkb2 snkb3 snkb4 snkb5
 + src0 src1 src2 src3 src4 src5 srcb0 srcb1 srcb2 srcb3 srcb4 srcb5
-+ srch0 srch1 srch2 srch3 srch4 srch5 srchb0 srchb1 srchb2 srchb3 srchb4 srchb5 drocal_outstage
++ srch0 srch1 srch2 srch3 srch4 srch5 srchb0 srchb1 srchb2 srchb3 srchb4 srchb5 0 drocal_outstage
 
 .save i(vsum)
 .tran 10n 34u

@@ -141,9 +141,12 @@ Offset storage and the drawn core
 - **First pulse stopped early.** At the operating point VH starts about 0.6 V from VX, and
   the storage loop slews 0.17 V/us into 3.9 pF, so a pulse started 2.2 us after power-up
   stopped 49 mV early (22 % on the extracted core at tt, 1.35 % on the schematic). The
-  benches now start the pulse 8.2 us after power-up, which gave 0.36 % at tt on the
+  benches started the pulse 8.2 us after power-up, which gave 0.36 % at tt on the
   extracted core. The channel therefore needs about 6 us after power-up before its first
   START. A switch from VH to SUM during reset would remove that wait, and is not drawn.
+  The channel benches now set VH to 0.6 V at the operating point (``.ic`` in
+  ``benches/channel.inc``) and start the pulse at 4.2 us, which gave the same imbalance
+  to five digits at tt and ss (0.3635 % and 0.6266 %) for 7 % less CPU time a run.
 - **Layout DRC.** Via1 pads lacked the extra 30 nm of metal on one axis (8,370 Magic
   errors), a MIM top-plate via3 sat within 1.34 um of the capacitor, met3 pads at the
   trunk stacks were under the minimum area, and met3 did not enclose via2 by 25 nm. Each
@@ -168,6 +171,30 @@ Output stage
   the overshoot from 9.7 to 19.2 % down to 3.1 to 7.6 %, but their charge lands before
   the leg's kick and raises droop at ss to 1.39 %. Attempt 1 of the overshoot row. The
   cause, sink_mid and source_mid collapsing while a leg is off, is not removed yet.
+- **Mid-node charge at turn-on (overshoot, attempt 2).** An off sink leg's mid node sits
+  at VSS, and charging it to about 0.39 V (some 10 fF a unit) through the cascode put a
+  spike of 7.9 % on ELEC 50 ns after the edge at ff. A MIM of 10 fF a unit from each
+  cascode gate to its mid node now supplies most of that charge from the gate line.
+  The vcn_main follower was too slow at ss (0.4 us to recover from a 0.28 V dip, so the
+  leg's kick landed after the cancel charge and wound the loop into a 5.4 % hump). It is
+  now four times the size at four times the current. Overshoot is 2.78, 3.40 and 1.92 %
+  at tt, ss and ff, droop 0.90, 1.26 and 0.47 % (``droop``, schematic). Rejected on the
+  way: a faster vbn loop (no droop tail, but 5.3 to 8.6 % at ss, because the loop
+  corrected the cancel dip before the kick came), cancel MIMs at 0.65 x (19.6 % at ss),
+  a slower cancel inverter (droop 1.74 % at ss), and holding the mid node up while the
+  leg is off, which costs the leg's full current. Droop at ss is mostly the vbn loop
+  still settling (about 1 mV high at 3 us), so overshoot and droop trade against each
+  other through the loop.
+- **Sink cascode gates floated with VDD absent.** ELEC's rise lifted them to 0.31 V, and
+  they dumped 1.77 uA back into ELEC as VDD rose. A thick-oxide pull-down from NOVDD on
+  every sink gate holds them low (0.046 and 0.045 uA in the two orders on the schematic
+  channel).
+- **Copy ratio sigma (attempt 2).** The P copy and its N diode doubled again (4 x 2^k
+  units, 10:1 from the leg, the chain dividing 100:1), with the same unit densities, so
+  kp/kn is unchanged to seven digits without mismatch. Over 20 samples of
+  ``copy_mismatch`` the sigma went from 0.304 to 0.259 % with the default draw, and from
+  0.489 to 0.359 % with seed 2 (schematic). The 0.431 % of the first CI run came from the
+  full ``copy_ratio`` bench, whose draw differs.
 
 Benches
 -------
@@ -181,6 +208,19 @@ Benches
   base run of phase 0.5 read 0.327 % and the others 0.363 %, because the square
   source's delay still moves the solver's breakpoints. That much of each shift is
   numerical. It is open, and the shift is still taken against each phase's own base.
+  The same deck gives the same two values when only ngspice's compatibility mode or the
+  order of the extracted capacitors changes. The waveforms agree to the microvolt up to
+  the trip, and the stop then lands 7.4 ns earlier or later (7.4 pC at 1 mA), so the
+  comparator's regeneration is resolved on one of two time steps.
+- **Hold drift read on the stop latch's edge.** ``vh_sum_drift_mv`` took VH and SUM
+  where the stop latch crossed 0.9 V, while SUM was already stepping by Ia/Gm as the
+  source turned off. The figure then followed the 7.4 ns above and read -0.046 or
+  -0.150 mV at tt from the same circuit. Both are now read where VX falls through VH,
+  tens of ns before the decision, which gives -0.171 mV at tt in both cases.
+- **Copy ratio mismatch samples ran the whole bench.** The 20 samples of the copy ratio
+  ran six output stages through three operating points each (60 s a sample with gmin
+  stepping), about 20 CPU-minutes of CI. The sigma row now reads ``copy_mismatch``, the
+  mid-swing sink and source at 1.00 mA alone, 5 s a sample, with the same figure.
 - **Channel runs spent time in pin buffers.** The 46 kit buffers on the sequencer's pins
   and status outputs fed no analog block. Without them a 20 us pulse takes 38 s on one
   thread instead of about 100 s.

@@ -399,7 +399,7 @@ set leg_units 40                ;# P, units of a main leg per LSB
 set ladder_stages 25            ;# S
 set ladder_cas {nfet_g5v0d10v5 1 12}
 set steer {nfet_g5v0d10v5 0.5 0.5}
-set copy_units 2                ;# 2^k x this many copy and chain units, 20:1 from the leg
+set copy_units 4                ;# 2^k x this many copy and chain units, 10:1 from the leg
 set copy_level {pfet_g5v0d10v5 4 4}
 set mirror_low {pfet_01v8_lvt 20 20}
 set mirror_cas {pfet_01v8_lvt 4 4}
@@ -408,6 +408,7 @@ set sink_switch_p_w {1 1 1 2 4 8}
 set source_switch_w {1 1 1 2 4 8}
 set sink_cancel {{13.08 1} {18.57 1} {17.89 2} {17.89 4} {19.12 7} {19.6 15}}   ;# side and count
 set source_cancel {{4.68 1} {6.72 1} {9.59 1} {13.65 1} {19.39 1} {19.45 2}}
+set sink_lift {{14.14 1} {20 1} {20 2} {20 4} {20 8} {20 16}}        ;# 10 fF a leg unit
 set sink_pairs_per_row 2
 set source_pairs_per_row 3
 
@@ -443,7 +444,7 @@ proc chain_ladder {k} {
 
 proc outstage_bit {k} {
     global n_unit n_cas p_unit p_cas leg_units steer copy_units copy_level mirror_low mirror_cas
-    global sink_switch_w sink_switch_p_w source_switch_w sink_cancel source_cancel
+    global sink_switch_w sink_switch_p_w source_switch_w sink_cancel source_cancel sink_lift
     global sink_pairs_per_row source_pairs_per_row
     set n [expr {1 << $k}]
     set row_width 1000               ;# um, for wrapping ladders
@@ -471,9 +472,12 @@ proc outstage_bit {k} {
         [dev nfet_01v8 $ws 0.15 1 sink_gate$k SNK$k vcn_main VSS] \
         [dev pfet_01v8 $wp 0.15 1 sink_gate$k SNKB$k vcn_main VDD] \
         [dev nfet_01v8 $ws 0.15 1 sink_gate$k SNKB$k VSS VSS] \
+        [dev nfet_g5v0d10v5 0.42 0.5 1 sink_gate$k NOVDD VSS VSS] \
         [dev nfet_01v8 0.42 0.15 1 sink_cancel$k SNK$k VSS VSS] \
         [dev pfet_01v8 0.42 0.15 1 sink_cancel$k SNK$k VDD VDD]]
     lappend items {*}[repeat $count [mim $side $side sink_cancel$k vbn]]
+    lassign [lindex $sink_lift $k] side count
+    lappend items {*}[repeat $count [mim $side $side sink_gate$k sink_mid$k]]
     lassign [lindex $source_cancel $k] side count
     lappend items \
         [dev pfet_g5v0d10v5 $wsrc 0.5 1 source_gate$k SRCHB$k vcp_main VHV] \
@@ -524,8 +528,9 @@ proc outstage_bias {} {
         [dev nfet_g5v0d10v5 60 0.5 1 VHV IREF_N vbn VSS] \
         [dev nfet_g5v0d10v5 60 0.5 1 ICAS_N ICAS_N vcn VSS] \
         [dev nfet_g5v0d10v5 2 8 1 vcn vcn VSS VSS] \
-        [dev nfet_g5v0d10v5 60 0.5 1 VHV ICAS_N vcn_main VSS] \
+        [dev nfet_g5v0d10v5 60 0.5 4 VHV ICAS_N vcn_main VSS] \
         [unit $n_unit 25 vcn_main vbn VSS VSS]]
+    row [repeat 3 [unit $n_unit 25 vcn_main vbn VSS VSS]]
     rows_of [repeat [expr {$load_units / $load_nf}] [unit $n_unit $load_nf vbn vbn VSS VSS]] 2
     rows_of [concat [repeat 31 [mim 20 20 IREF_N VSS]] [repeat 6 [mim 20 20 ICAS_N VSS]] \
         [repeat 25 [mim 20 20 vcn_main VSS]]] $caps_per_row
@@ -633,7 +638,7 @@ set ports {VDD VSS VHV ELEC DUMP VREF IREF_N ICAS_N IREF_P ICAS_P IB_OTA IB_CMP
     SNK0 SNK1 SNK2 SNK3 SNK4 SNK5 SNKB0 SNKB1 SNKB2 SNKB3 SNKB4 SNKB5
     SRC0 SRC1 SRC2 SRC3 SRC4 SRC5 SRCB0 SRCB1 SRCB2 SRCB3 SRCB4 SRCB5
     SRCH0 SRCH1 SRCH2 SRCH3 SRCH4 SRCH5 SRCHB0 SRCHB1 SRCHB2 SRCHB3 SRCHB4 SRCHB5
-    RST RSTB TRK TRKB EN STOP}
+    RST RSTB TRK TRKB EN STOP NOVDD}
 set probes {SUM VX VH}
 comparator
 hold

@@ -86,12 +86,12 @@ xcore VDD VSS VHV ELEC dump vref iref_n icas_n iref_p icas_p ib_ota ib_cmp
 + snk0 snk1 snk2 snk3 snk4 snk5 snkb0 snkb1 snkb2 snkb3 snkb4 snkb5
 + src0 src1 src2 src3 src4 src5 srcb0 srcb1 srcb2 srcb3 srcb4 srcb5
 + srch0 srch1 srch2 srch3 srch4 srch5 srchb0 srchb1 srchb2 srchb3 srchb4 srchb5
-+ rst rstb trk trkb en stop drocal_core
++ rst rstb trk trkb en stop novdd drocal_core
 xctl VDD VSS VHV cath_a anod_a irst_a itrk_a cq0_a cq1_a cq2_a cq3_a cq4_a cq5_a stop
 + snk0 snk1 snk2 snk3 snk4 snk5 snkb0 snkb1 snkb2 snkb3 snkb4 snkb5
 + src0 src1 src2 src3 src4 src5 srcb0 srcb1 srcb2 srcb3 srcb4 srcb5
 + srch0 srch1 srch2 srch3 srch4 srch5 srchb0 srchb1 srchb2 srchb3 srchb4 srchb5
-+ rst rstb trk trkb en stop_latch drocal_ctl
++ rst rstb trk trkb en stop_latch novdd drocal_ctl
 
 * WIRE ESTIMATES BETWEEN BLOCKS
 cw_vref vref VSS 100f     $ bias to OTA

@@ -2,7 +2,7 @@
 + SNK0 SNK1 SNK2 SNK3 SNK4 SNK5 SNKB0 SNKB1 SNKB2 SNKB3 SNKB4 SNKB5
 + SRC0 SRC1 SRC2 SRC3 SRC4 SRC5 SRCB0 SRCB1 SRCB2 SRCB3 SRCB4 SRCB5
 + SRCH0 SRCH1 SRCH2 SRCH3 SRCH4 SRCH5 SRCHB0 SRCHB1 SRCHB2 SRCHB3 SRCHB4 SRCHB5
-+ RST RSTB TRK TRKB EN STOPPED
++ RST RSTB TRK TRKB EN STOPPED NOVDD
 
 * INPUT BUFFERS
 xbuf_cath CATH VSS VSS VDD VDD cath_b sky130_fd_sc_hd__buf_2
@@ -57,17 +57,17 @@ xsrc5 anod_b run code5 VSS VSS VDD VDD SRC5 sky130_fd_sc_hd__and3_1
 xsrcb5 anod_b run code5 VSS VSS VDD VDD SRCB5 sky130_fd_sc_hd__nand3_1
 
 * LEVEL SHIFTERS
-xshift0 VHV VSS SRC0 SRCB0 novdd SRCH0 SRCHB0 drocal_ctl_shift
-xshift1 VHV VSS SRC1 SRCB1 novdd SRCH1 SRCHB1 drocal_ctl_shift
-xshift2 VHV VSS SRC2 SRCB2 novdd SRCH2 SRCHB2 drocal_ctl_shift
-xshift3 VHV VSS SRC3 SRCB3 novdd SRCH3 SRCHB3 drocal_ctl_shift
-xshift4 VHV VSS SRC4 SRCB4 novdd SRCH4 SRCHB4 drocal_ctl_shift
-xshift5 VHV VSS SRC5 SRCB5 novdd SRCH5 SRCHB5 drocal_ctl_shift
+xshift0 VHV VSS SRC0 SRCB0 NOVDD SRCH0 SRCHB0 drocal_ctl_shift
+xshift1 VHV VSS SRC1 SRCB1 NOVDD SRCH1 SRCHB1 drocal_ctl_shift
+xshift2 VHV VSS SRC2 SRCB2 NOVDD SRCH2 SRCHB2 drocal_ctl_shift
+xshift3 VHV VSS SRC3 SRCB3 NOVDD SRCH3 SRCHB3 drocal_ctl_shift
+xshift4 VHV VSS SRC4 SRCB4 NOVDD SRCH4 SRCHB4 drocal_ctl_shift
+xshift5 VHV VSS SRC5 SRCB5 NOVDD SRCH5 SRCHB5 drocal_ctl_shift
 
 * VDD ABSENT
-* With VDD down, novdd rises to VHV and forces every shifter to its off state.
-xmdet_p novdd VSS VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.126 as=0.126 pd=1.44 ps=1.44 $ weak pull-up, under 0.2 uA
-xmdet_n novdd VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ wins at VDD above 1 V
+* With VDD down, NOVDD rises to VHV and forces every shifter to its off state.
+xmdet_p NOVDD VSS VHV VHV sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.126 as=0.126 pd=1.44 ps=1.44 $ weak pull-up, under 0.2 uA
+xmdet_n NOVDD VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6 $ wins at VDD above 1 V
 
 * SWITCH DRIVERS
 xrst irst_b VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2

@@ -27,19 +27,31 @@ preamplifier stages with diode and cross-coupled loads (gain 33 to 41 over corne
 small feedback transconductor tapped after them, and the former output and decision
 stages. While TRK is high, the transconductor's output AZ drives VH through the hold
 path, so the loop settles VH where the preamplifier balances (VH = VX0 - Vos). The hold
-capacitor (3.9 pF) still sits between VH and SUM, so the OTA's offset, its finite Gm and
+capacitor (7.3 pF) still sits between VH and SUM, so the OTA's offset, its finite Gm and
 the reset's charge cancel as before. In the anodic phase the comparator trips at
 VX = VX0, and only the transconductor's and the output stage's offsets, divided by the
 preamplifier's gain, remain.
 
 The hold path is two switches in series. In hold their middle node is tied to SUM, so
 the switch on VH has only the stored few millivolts across it and does not leak, even
-with AZ at a rail. The transconductor is 7 % unbalanced on purpose, so STOP leads the
-crossing by about 0.1 mV and takes back the comparator's delay on a 14 mV/us ramp.
+with AZ at a rail. The transconductor is 4 % unbalanced on purpose, so STOP leads the
+crossing by about 0.09 mV and takes back part of the comparator's delay on a 14 mV/us
+ramp. That lead is a fixed charge, so it is kept as small as the delay row allows.
 
 The loop slews at about 0.17 V/us, so after power-up it needs about 6 us to pull VH from
-its start-up level. The first START must come at least 8 us after VDD is up. Between
+its start-up level. The first START must come at least 8 us after VDD is up. The
+channel benches preset VH to 0.6 V at the operating point and start at 4.2 us. Between
 pulses the loop corrects only a few millivolts, well within one idle clock.
+
+Output stage switching
+----------------------
+
+Each main leg switches at its cascode gate. An off leg's mid node sits at VSS, and at
+turn-on it must charge to about 0.4 V. A MIM of 10 fF a leg unit from the cascode gate
+to the mid node supplies that charge from the gate line instead of from ELEC, and a
+vcn_main follower four times the first size recovers the line fast enough at ss. With
+VDD absent the sink cascode gates are held at VSS by a thick-oxide pull-down from NOVDD,
+the VHV-domain signal of drocal_ctl, so ELEC's rise cannot lift them.
 
 Source replica
 --------------
@@ -49,8 +61,8 @@ copies each main leg in P units, divides the copy through an N ladder built like
 sink replica's, and reaches SUM through a cascoded mirror on VDD. Both copy ratios are
 near 1206 rather than 1000, and the ladder error cancels in kp/kn.
 
-The copy is 20:1 (2 x 2^k P units for bit k) and the chain's input diode is 2 x 2^k N
-units, so the chain divides 50:1 through the same 25-stage ladder of 2^k units a stage.
+The copy is 10:1 (4 x 2^k P units for bit k) and the chain's input diode is 4 x 2^k N
+units, so the chain divides 100:1 through the same 25-stage ladder of 2^k units a stage.
 The mirror on VDD uses 20/20 LVT units, in weak inversion, because the kit draws
 mismatch as a Vth shift alone and the LVT model ends at l = 20.2 um. Its Vsg at ss and
 0 C is 0.51 V.

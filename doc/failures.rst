@@ -40,6 +40,34 @@ Integrator, hold and comparator
 - **Measure window from another measure.** ngspice rejects ``.meas ... at=<measure>`` at
   parse time. The comparator bench uses ``find ... when`` instead.
 
+- **Switch lines beside SUM (bit balance, attempt 2).** TRKB's track ran beside SUM's in
+  the hold channel (11 fF) and SUM's trunk crossed every ELEC track (9 fF), so bit 0
+  alone stopped at once. SUM now runs between two VSS guard tracks in every channel, its
+  trunk is first in the column with 10 um clear of the next, and TRK and TRKB are routed
+  to the channel below the hold row (TRKB to SUM 0.58 fF, ELEC to SUM 0.76 fF, VDD to SUM
+  from 43.6 to 4.4 fF). ``bit_weights`` at tt on the extracted core went from 100.02 to
+  39.8 %, and a code-2 pulse from 11.6 to -3.7 %.
+- **Unequal TRK and TRKB coupling into VH.** A net 0.54 fF gave about 0.24 mV on the hold
+  edge. VH's track left the switch lines' channel, VH sits on the switches' drains, and
+  the switches are reordered (0.10 fF left).
+- **Slow stop path on the extracted core.** A2P and A2N carried about 100 fF of wiring
+  across the trunk column, so the stop came about 90 ns after the crossing against 7 ns
+  on the schematic. With the fourth stage placed over the preamplifier and the
+  comparator's trunks nearest the rows it is about 55 ns, still some 48 pC at 1 mA.
+- **Moving SUM's track moved other tracks.** The first guard put SUM lowest in every
+  channel, which left SRC5 beside mirror_cas5 (23 fF), and the slow recovery after each
+  anodic edge cost +0.5 % at full scale. The guards now sit around SUM in its own slot.
+- **SUM's trunk beside DUMP's.** Freeing the comparator's trunks left the SUM and DUMP
+  trunks side by side over the full height (167 fF). Fixed with the 10 um clearance.
+- **Comparator lead as fixed charge.** The 7 % XMF2 skew is a lead of 0.1 to 0.2 mV,
+  which is 14 % or more of a 1-LSB, 4 us pulse. It is now 4 %. Without skew the delay
+  reads 27 to 32 ns against the 25 ns row, and 1.03 gives 23.4 ns.
+- **Bit balance needs a comparator without lead.** After attempt 2 a bit-0 pulse stops
+  25 pC short on the extracted core: the hold edge moves VX - VH by -0.15 mV and the
+  trip point sits +0.10 mV off, and the layout's own share is about 7 pC. Meeting 10 %
+  at bit 0 needs less than 0.072 mV of fixed error in all, so a comparator that meets
+  the delay row with no lead and a hold edge below about 0.03 mV. Not tried yet.
+
 Output stage
 ------------
 

@@ -106,11 +106,30 @@ proc make_device {type w l nf} {
 # A row is a line of devices with its own channel of met2 tracks above it. Every
 # terminal goes up on met3 from a short met2 bar to its net's track, or down to the
 # channel below for nets the row lists as down. Tracks of nets that reach more than
-# one channel end on a met4 trunk at the left.
+# one channel end on a met4 trunk at the left. Nets a row lists as low take the
+# lowest tracks of its channel, in that order.
 set rows {}
-proc row {items {share {}} {down {}}} {
+proc row {items {share {}} {down {}} {low {}}} {
     global rows
-    lappend rows [dict create items $items share $share down $down]
+    lappend rows [dict create items $items share $share down $down low $low]
+}
+
+# Nets in low go first, in that order, and nets in high last.
+proc order_slots {slots low high} {
+    set ranked {}
+    foreach members $slots {
+        set rank [llength $low]
+        foreach net $members {
+            set i [lsearch -exact $low $net]
+            if {$i >= 0 && $i < $rank} {set rank $i}
+            set i [lsearch -exact $high $net]
+            if {$i >= 0} {set rank [expr {1000 + $i}]}
+        }
+        lappend ranked [list $rank $members]
+    }
+    set slots {}
+    foreach item [lsort -integer -index 0 $ranked] {lappend slots [lindex $item 1]}
+    return $slots
 }
 proc dev {type w l nf d g s b} {return [list dev $type $w $l $nf $d $g $s $b]}
 proc mim {w l top bottom} {return [list mim $w $l $top $bottom]}
@@ -126,8 +145,9 @@ proc item_nets {item} {
     return [lrange $item 3 4]
 }
 
-proc draw_all {x_left labels} {
+proc draw_all {x_left ports probes} {
     global rows u track_width wide_width bar_width wide_nets geometry
+    set labels [concat $ports $probes]
 
     # DEVICE CELLS FIRST
     foreach row $rows {
@@ -149,9 +169,15 @@ proc draw_all {x_left labels} {
             }
         }
     }
+    # SUM's trunk goes first, at the far left, so that no other track passes under it,
+    # and the comparator's last, so that its fast nodes stay short
     set trunks {}
     foreach net [lsort [array names in_channel]] {
-        if {[llength $in_channel($net)] > 1 || $net in $labels} {lappend trunks $net}
+        if {[llength $in_channel($net)] > 1 || $net in $ports} {lappend trunks $net}
+    }
+    if {"SUM" in $trunks} {set trunks [concat SUM [lsearch -all -inline -not -exact $trunks SUM]]}
+    foreach net $::comparator_trunks {
+        if {$net in $trunks} {set trunks [concat [lsearch -all -inline -not -exact $trunks $net] $net]}
     }
 
     # TRUNK COLUMN
@@ -164,6 +190,8 @@ proc draw_all {x_left labels} {
         set trunk_x($net) $x
         set trunk_w($net) $width
         set x [expr {$x + $width/2 + 100}]
+        # 10 um clear of the next trunk, which may run the whole height beside it
+        if {$net eq "SUM"} {set x [expr {$x + 10*$u}]}
     }
     set x_start [expr {$x + 10*$u}]
 
@@ -263,6 +291,11 @@ proc draw_all {x_left labels} {
         if {$r + 1 < $nrows} {
             foreach net [dict get [lindex $rows [expr {$r+1}]] down] {if {$net ni $nets} {lappend nets $net}}
         }
+        # SUM runs between two VSS guard tracks, so that no switch line runs beside it.
+        # The hold channel carries no switch line. There VH takes the highest track with
+        # SUM under it, so that VH meets no other riser and its neighbour follows it.
+        set high {}
+        if {"VH" in $nets} {set high {SUM VH}}
         set slots {}
         set slot_of [dict create]
         foreach group [dict get $row share] {
@@ -277,6 +310,12 @@ proc draw_all {x_left labels} {
                 dict set slot_of $net [llength $slots]
                 lappend slots [list $net]
             }
+        }
+        set slots [order_slots $slots [dict get $row low] $high]
+        set i [lsearch -exact $slots SUM]
+        if {$i >= 0 && "VH" ni $nets} {
+            set slots [linsert $slots [expr {$i + 1}] guard_above]
+            set slots [linsert $slots $i guard_below]
         }
         set y [expr {$top + 200}]
         set track_y [dict create]
@@ -308,6 +347,19 @@ proc draw_all {x_left labels} {
             pad metal3 $sx $ty 45
             lappend span($net) $sx
         }
+        if {[info exists span(SUM)]} {
+            set x1 [tcl::mathfunc::min {*}$span(SUM) $trunk_x(SUM) $trunk_x(VSS)]
+            set x2 [tcl::mathfunc::max {*}$span(SUM)]
+            foreach guard {guard_below guard_above} {
+                if {![dict exists $track_y $guard]} continue
+                set ty [dict get $track_y $guard]
+                hwire metal2 [expr {$x1 - 40}] [expr {$x2 + 40}] $ty $track_width
+                pad metal3 $trunk_x(VSS) $ty 50
+                pad via2 $trunk_x(VSS) $ty 40
+                pad via3 $trunk_x(VSS) $ty 40
+                lappend trunk_span(VSS) $ty
+            }
+        }
         foreach net [array names span] {
             set xs $span($net)
             set ty [dict get $track_y $net]
@@ -323,6 +375,10 @@ proc draw_all {x_left labels} {
             set x2 [tcl::mathfunc::max {*}$xs]
             hwire metal2 [expr {$x1 - 40}] [expr {$x2 + 40}] $ty $width
             set spans($c,$net) [list $x1 $x2]
+            if {$net in $probes && ![info exists trunk_x($net)]} {
+                box values [expr {$x2 - 40}] [expr {$ty - 40}] [expr {$x2 + 40}] [expr {$ty + 40}]
+                label $net c metal2
+            }
         }
         # shared slots must not overlap
         foreach members $chan_slots($c) {
@@ -575,52 +631,28 @@ proc integrator {} {
 }
 
 # HOLD SWITCH
+# TRK and TRKB go down to the channel below, away from VH and SUM. The switches have VH
+# on their drains and come in this order because that left the least difference
+# between the TRK and TRKB coupling into VH (0.1 fF).
 proc hold {} {
     row [list \
         [dev nfet_01v8 0.42 0.15 1 MID TRK AZ VSS] \
         [dev pfet_01v8 0.84 0.15 1 MID TRKB AZ VDD] \
         [dev nfet_01v8 0.42 0.15 1 SUM TRKB MID VSS] \
-        [dev nfet_01v8 1 0.15 1 MID TRK VH VSS] \
-        [dev pfet_01v8 2 0.15 1 MID TRKB VH VDD] \
+        [dev pfet_01v8 2 0.15 1 VH TRKB MID VDD] \
+        [dev nfet_01v8 1 0.15 1 VH TRK MID VSS] \
         [dev nfet_01v8 0.5 0.15 1 VH TRKB VH VSS] \
         [dev pfet_01v8 1 0.15 1 VH TRK VH VDD] \
-        {*}[repeat 4 [mim 22 22 VH SUM]]]
+        {*}[repeat 5 [mim 30 30 VH SUM]]] {} {TRK TRKB} {MID AZ VDD}
 }
 
 # COMPARATOR
-proc comparator {} {
-    row [list \
-        [dev pfet_01v8 4 2 1 IB_CMP IB_CMP VDD VDD] \
-        [dev pfet_01v8 4 2 3 T1 IB_CMP VDD VDD] \
-        [dev pfet_01v8 4 2 3 T2 IB_CMP VDD VDD] \
-        [dev pfet_01v8 4 2 2 T4 IB_CMP VDD VDD] \
-        [dev pfet_01v8 0.7 2 1 TF IB_CMP VDD VDD] \
-        [dev pfet_01v8_lvt 8 0.75 1 A1P VX T1 T1] \
-        [dev pfet_01v8_lvt 8 0.75 1 A1N VH T1 T1] \
-        [dev nfet_01v8 0.56 2 1 A1P A1P VSS VSS] \
-        [dev nfet_01v8 0.56 2 1 A1N A1N VSS VSS] \
-        [dev nfet_01v8 0.42 2 1 A1P A1N VSS VSS] \
-        [dev nfet_01v8 0.42 2 1 A1N A1P VSS VSS] \
-        [dev pfet_01v8_lvt 2.5 0.75 1 A2P A1N T2 T2] \
-        [dev pfet_01v8_lvt 2.5 0.75 1 A2N A1P T2 T2] \
-        [dev nfet_01v8 0.56 2 1 A2P A2P VSS VSS] \
-        [dev nfet_01v8 0.56 2 1 A2N A2N VSS VSS] \
-        [dev nfet_01v8 0.42 2 1 A2P A2N VSS VSS] \
-        [dev nfet_01v8 0.42 2 1 A2N A2P VSS VSS]]
-    row [list \
-        [dev pfet_01v8_lvt 1 4 1 F1 A2N TF TF] \
-        [dev pfet_01v8_lvt 1.07 4 1 AZ A2P TF TF] \
-        [dev nfet_01v8 1 2 1 F1 F1 VSS VSS] \
-        [dev nfet_01v8 1 2 1 AZ F1 VSS VSS] \
-        [dev pfet_01v8_lvt 8 0.5 1 A4P A2N T4 T4] \
-        [dev pfet_01v8_lvt 8 0.5 1 A4N A2P T4 T4] \
-        [dev nfet_01v8 2 4 1 A4P A4P VSS VSS] \
-        [dev nfet_01v8 2 4 1 A4N A4N VSS VSS] \
-        [dev nfet_01v8 0.5 1 2 M9 A4N VSS VSS] \
-        [dev pfet_01v8 0.5 0.5 4 M9 M9 VDD VDD] \
-        [dev pfet_01v8 0.5 0.5 4 ABOVE M9 VDD VDD] \
-        [dev nfet_01v8 0.5 1 2 ABOVE A4P VSS VSS] \
-        [dev pfet_01v8_lvt 2 0.35 1 M9 M9 ABOVE VDD]]
+# The hold switch sits between the decision row and the preamplifier, so that VH runs
+# in one channel, and the fourth stage sits over the preamplifier, so that A2P and A2N
+# do too. The nets that still join two channels get the trunks nearest the rows.
+set comparator_trunks {A4N ABOVE AZ}
+
+proc comparator_decision {} {
     row [list \
         [dev pfet_01v8 0.5 0.5 2 BELOW ABOVE VDD VDD] \
         [dev nfet_01v8 0.5 1 1 BELOW A4N VSS VSS] \
@@ -633,6 +665,44 @@ proc comparator {} {
         [dev nfet_01v8 0.84 0.15 1 STOP GATED VSS VSS]]
 }
 
+proc comparator_input {} {
+    row [list \
+        [dev pfet_01v8 4 2 1 IB_CMP IB_CMP VDD VDD] \
+        [dev pfet_01v8 4 2 3 T1 IB_CMP VDD VDD] \
+        [dev pfet_01v8 4 2 3 T2 IB_CMP VDD VDD] \
+        [dev pfet_01v8 4 2 2 T4 IB_CMP VDD VDD] \
+        [dev pfet_01v8 1.3 2 1 TF IB_CMP VDD VDD] \
+        [dev pfet_01v8_lvt 8 0.75 1 A1P VX T1 T1] \
+        [dev pfet_01v8_lvt 8 0.75 1 A1N VH T1 T1] \
+        [dev nfet_01v8 0.56 2 1 A1P A1P VSS VSS] \
+        [dev nfet_01v8 0.56 2 1 A1N A1N VSS VSS] \
+        [dev nfet_01v8 0.42 2 1 A1P A1N VSS VSS] \
+        [dev nfet_01v8 0.42 2 1 A1N A1P VSS VSS] \
+        [dev pfet_01v8_lvt 2.5 0.75 1 A2P A1N T2 T2] \
+        [dev pfet_01v8_lvt 2.5 0.75 1 A2N A1P T2 T2] \
+        [dev nfet_01v8 0.56 2 1 A2P A2P VSS VSS] \
+        [dev nfet_01v8 0.56 2 1 A2N A2N VSS VSS] \
+        [dev nfet_01v8 0.42 2 1 A2P A2N VSS VSS] \
+        [dev nfet_01v8 0.42 2 1 A2N A2P VSS VSS]] {} {VH}
+}
+
+proc comparator_stage4 {} {
+    row [list \
+        [dev pfet_01v8_lvt 1 4 1 F1 A2N TF TF] \
+        [dev pfet_01v8_lvt 1.04 4 1 AZ A2P TF TF] \
+        [dev nfet_01v8 1 2 1 F1 F1 VSS VSS] \
+        [dev nfet_01v8 1 2 1 AZ F1 VSS VSS] \
+        [dev pfet_01v8_lvt 8 0.5 1 A4P A2N T4 T4] \
+        [dev pfet_01v8_lvt 8 0.5 1 A4N A2P T4 T4] \
+        [dev nfet_01v8 2 4 1 A4P A4P VSS VSS] \
+        [dev nfet_01v8 2 4 1 A4N A4N VSS VSS] \
+        [dev nfet_01v8 0.5 1 2 M9 A4N VSS VSS] \
+        [dev pfet_01v8 0.5 0.5 4 M9 M9 VDD VDD] \
+        [dev pfet_01v8 0.5 0.5 4 ABOVE M9 VDD VDD] \
+        [dev nfet_01v8 0.5 1 2 ABOVE A4P VSS VSS] \
+        [dev pfet_01v8_lvt 2 0.35 1 M9 M9 ABOVE VDD]] {} {A2P A2N T4 TF}
+}
+
 # TOP
 set ports {VDD VSS VHV ELEC DUMP VREF IREF_N ICAS_N IREF_P ICAS_P IB_OTA IB_CMP
     SNK0 SNK1 SNK2 SNK3 SNK4 SNK5 SNKB0 SNKB1 SNKB2 SNKB3 SNKB4 SNKB5
@@ -640,14 +710,16 @@ set ports {VDD VSS VHV ELEC DUMP VREF IREF_N ICAS_N IREF_P ICAS_P IB_OTA IB_CMP
     SRCH0 SRCH1 SRCH2 SRCH3 SRCH4 SRCH5 SRCHB0 SRCHB1 SRCHB2 SRCHB3 SRCHB4 SRCHB5
     RST RSTB TRK TRKB EN STOP NOVDD}
 set probes {SUM VX VH}
-comparator
+comparator_decision
 hold
+comparator_input
+comparator_stage4
 integrator
 foreach k {0 1 2 3 4 5} {outstage_bit $k}
 outstage_bias
 
 snap internal
-draw_all 0 [concat $ports $probes]
+draw_all 0 $ports $probes
 
 set index 1
 foreach net $ports {

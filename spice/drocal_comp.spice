@@ -7,8 +7,8 @@ XMPB IB_CMP IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 XMT1 T1 IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 T2 IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT4 T4 IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* A 0.7/4 copy, about 0.35 uA, keeps the feedback transconductor's Gm low
-XMTF TF IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=2 ps=2
+* A 1.3/4 copy, about 0.65 uA, keeps the feedback transconductor's Gm low
+XMTF TF IB_CMP VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.2 ps=3.2
 
 * FIRST STAGE (PREAMPLIFIER)
 * Modest input pair: its offset is stored on the hold capacitor, and its gate
@@ -39,13 +39,15 @@ XMX4 A2N A2P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.4
 * Tapped after the two gain stages. During tracking its current (AZ) reaches VH through
 * the hold switch and settles VH where this pair balances, so VH = VX0 - Vos. What is
 * left is its own offset and the output stage's, over the gain to A2.
-* Long input devices at 0.35 uA for a low Gm: the loop crosses over at 3 to 4 MHz on
-* the 3.9 pF with 64 degrees or more. Small mirror devices keep the mirror pole high.
-* XMF2 is 7 % wider than XMF1 on purpose: VH is stored about 0.1 mV below the balance
-* point, so STOP leads the crossing by about that much, which takes back the delay of a
-* 14 mV/us ramp (slow-ramp offset +0.02 to +0.14 mV, delay 15 to 23 ns)
+* Long input devices at 0.65 uA for a low Gm: the loop crosses over at 3 to 4 MHz on
+* the 7.3 pF hold capacitor with 59 degrees or more. Small mirror devices keep the
+* mirror pole high.
+* XMF2 is 4 % wider than XMF1 on purpose: VH is stored about 0.1 mV below the balance
+* point, so STOP leads the crossing by about that much, which takes back part of the
+* delay of a 14 mV/us ramp (slow-ramp offset +0.08 to +0.10 mV, delay 20 to 21 ns).
+* Every microvolt of lead is a fixed charge on a small code, so it is kept no larger.
 XMF1 F1 A2N TF TF sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF2 AZ A2P TF TF sky130_fd_pr__pfet_01v8_lvt w=1.07 l=4 ad=0.31 as=0.31 pd=2.72 ps=2.72
+XMF2 AZ A2P TF TF sky130_fd_pr__pfet_01v8_lvt w=1.04 l=4 ad=0.302 as=0.302 pd=2.66 ps=2.66
 XMFL1 F1 F1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFL2 AZ F1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -19,9 +19,10 @@ XMDN VH TRKB VH VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XMDP VH TRK VH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * HOLD CAPACITOR
-* 4 x 22 um x 22 um, 3.9 pF nominal: twice the first cut's, so VH's own parasitic
-* capacitance turns less of SUM's movement into VH - SUM drift. The met3 plate goes
-* on SUM, so that its substrate capacitance does not pull VH away from SUM.
-XCH VH SUM sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=4 m=4
+* 5 x 30 um x 30 um, 9.1 pF nominal. VH's drawn capacitance to fixed nets (about 40 fF)
+* turns SUM's movement into VH - SUM drift, and the hold edge's charge into a fixed
+* charge at the comparator, both in proportion to 1/CH. The met3 plate goes on SUM, so
+* that its substrate capacitance does not pull VH away from SUM.
+XCH VH SUM sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=5 m=5
 
 .ends drocal_th

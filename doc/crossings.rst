@@ -6,6 +6,9 @@ ranges allow, outside CI, by ``make crossings`` (the configuration in
 ``crossings/drocal_crossings.toml``). The channel bench ``pulse_fs_50us`` ran on the
 extracted core, and the block benches on the schematics. The run took 25 CPU-minutes.
 
+These runs predate the NOVDD pull-downs, the gate-to-mid MIMs, the 10:1 source copy,
+the 9.1 pF hold capacitor and the guarded SUM routing, and were not repeated after them.
+
 .. list-table::
    :header-rows: 1
 

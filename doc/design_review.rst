@@ -252,14 +252,16 @@ corner. Each repair and what covers it:
    * - 4
      - The droop bench started 2 us after the edge and hid a 12.5 % turn-on overshoot.
      - serious
-     - Larger cancel MIMs, 3.1 to 7.6 % over corners. The row is not met at ff and
-       stands in ``signoff/pending``.
+     - Larger cancel MIMs (3.1 to 7.6 %, not met at ff), then a MIM of 10 fF a leg unit
+       from each sink cascode gate to its mid node and a vcn_main follower four times the
+       size, 1.9 to 3.4 % over corners on the schematic.
      - ``turn_on_overshoot`` (``droop.overshoot_pct``)
    * - 5
      - 1.77 uA at the electrode during the VDD ramp with VHV up.
      - minor
-     - Traced to the floating sink cascode gates. The pull-down from NOVDD is not built
-       and stands in ``signoff/pending``.
+     - Traced to the floating sink cascode gates. A thick-oxide pull-down from NOVDD
+       holds every sink gate low while VDD is absent (new NOVDD port on the output stage
+       and the core).
      - ``supply_sequence_current``
    * - 6
      - bias_dc took full scale as 0.252 x IREF_N into a stand-in diode.
@@ -281,7 +283,9 @@ corner. Each repair and what covers it:
    * - 9
      - VH - SUM moved by 0.38 mV (tt) and 0.57 mV (ss) between the hold and the trip.
      - serious
-     - Doubled OTA Gm and a 3.9 pF hold capacitor.
+     - Doubled OTA Gm, then a 9.1 pF hold capacitor with VH kept off the switch lines in
+       the layout. The drift is read where VX falls through VH, before SUM steps at the
+       stop.
      - ``hold_drift``, ``hold_drift_channel``
    * - 10
      - About 20 pF on ELEC still moves 34 to 46 pC after the stop.
@@ -299,7 +303,8 @@ corner. Each repair and what covers it:
      - serious
      - Pin buffers removed from the channel, a coarser time-step cap in ``ctl_stop``.
        The drawn core's DRC and the later pulse start added back, and the first clean
-       run took 210 CPU-minutes, so the budget is not met yet.
+       run took 210 CPU-minutes. The copy ratio's mismatch samples then moved to a light
+       bench and the channel benches start from a preset VH 4 us sooner.
      - CI time in the README
 
 Review of offset storage and the wider source copy
@@ -362,7 +367,7 @@ what covers them:
        not on its excursion near the top of the swing, so a larger hold capacitor only
        helps if the cause is capacitive.
      - minor
-     - The OTA's output mirror is doubled, so SUM moves half as far, and the hold capacitor is 3.9 pF. The drift is printed from the pulse benches.
+     - The OTA's output mirror is doubled, so SUM moves half as far, and the hold capacitor is now 9.1 pF. The drift is printed from the pulse benches.
      - ``pulse_fs_20us`` and ``pulse_fs_50us`` (``vh_sum_drift_mv``) at every corner
 
 Mismatch run

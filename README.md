@@ -35,11 +35,11 @@ directly when the integrator returns there. The output stage runs from 4.5 to 5.
 | Block | File | Supply | Contents |
 |---|---|---|---|
 | drocal_bias | spice/drocal_bias.spice | 1.8 V, 5 V outputs | Beta multiplier with start-up, PTAT plus CTAT LSB reference, 5 V current outputs, VREF, replica dump follower |
-| drocal_outstage | spice/drocal_outstage.spice | 5 V | Wide-swing cascode sink and source, binary main legs switched at their cascode gates, always-on replicas steered between SUM and DUMP. The source replica copies its leg 40:1 in P units and divides it through an N ladder built like the sink replica's, then reaches SUM through a mirror on VDD, so kn and kp are both near 1206 |
+| drocal_outstage | spice/drocal_outstage.spice | 5 V | Wide-swing cascode sink and source, binary main legs switched at their cascode gates, always-on replicas steered between SUM and DUMP. The source replica copies its leg 10:1 in P units and divides it through an N ladder built like the sink replica's, then reaches SUM through a mirror on VDD, so kn and kp are both near 1206. Gate-to-mid MIMs carry each leg's turn-on charge, and NOVDD holds the sink gates low while VDD is absent |
 | drocal_integrator | spice/drocal_integrator.spice | 1.8 V | Current-mirror OTA with LVT PMOS inputs, 72.7 pF cap_mim_m3_1 array, reset switch that settles within 0.4 us |
-| drocal_th | spice/drocal_th.spice | 1.8 V | Two switches in series from the comparator's storage output AZ to VH, middle node tied to SUM in hold, half-size dummies, 3.9 pF hold capacitor returned to SUM |
+| drocal_th | spice/drocal_th.spice | 1.8 V | Two switches in series from the comparator's storage output AZ to VH, middle node tied to SUM in hold, half-size dummies, 9.1 pF hold capacitor returned to SUM |
 | drocal_comp | spice/drocal_comp.spice | 1.8 V | Continuous-time comparator with two preamplifier stages, a storage transconductor that settles VH at its own trip point while the hold tracks, STOP held low outside the anodic phase |
-| drocal_ctl | spice/drocal_ctl.spice | 1.8 V and 5 V | Kit-cell input buffers, stop latch, phase gating, level shifters with a VDD-absent off state, switch drivers |
+| drocal_ctl | spice/drocal_ctl.spice | 1.8 V and 5 V | Kit-cell input buffers, stop latch, phase gating, a VDD-absent detector (NOVDD) that forces the level shifters and the sink gates off, switch drivers |
 | drocal_seq | rtl/drocal_seq.sv | 1.8 V logic | Phase sequencer, run in ngspice through d_cosim and Icarus |
 
 The output stage, integrator, hold and comparator are drawn as one cell, drocal_core

@@ -81,23 +81,25 @@ at tt in the CI run:
      - Imbalance sigma
      - Run
    * - Comparator offset after storage
-     - 0.326 mV
-     - 0.14 %
+     - 0.331 mV
+     - 0.15 %
      - ``comp_offset``, schematic
-   * - kp/kn - 1 (kp 0.42 %, kn 0.08 % in a block run)
-     - 0.431 %
-     - 0.43 %
-     - ``copy_ratio``, schematic
+   * - kp/kn - 1
+     - 0.259 %
+     - 0.26 %
+     - ``copy_mismatch``, schematic
    * - Sum in quadrature
      -
-     - 0.45 %
+     - 0.30 %
      -
    * - Channel
      -
-     - 0.52 % (mean +0.37 %, worst 1.334 %)
+     - 0.33 % (mean +0.51 %, worst 1.065 %)
      - ``pulse_fs_20us``, extracted core
 
-Before this change the comparator alone gave 5.46 mV (2.40 %) and kp/kn 0.68 %.
+Before offset storage the comparator alone gave 5.46 mV (2.40 %) and kp/kn 0.68 %. With
+the first drawn core and the 20:1 copy the channel gave a sigma of 0.52 % and a worst
+of 1.334 %.
 
 Drawn core
 ----------
@@ -108,14 +110,16 @@ leg is 2^k devices of 40 fingers, each ladder stage one device of 2^k fingers, a
 bit's replica ladder sits between the halves of its main-leg rows, with a dummy at
 every row end. The integrator's 40 MIM units have a ring of dummy units, and the OTA's
 input pair is placed A-B-B-A. The comparator's input pair is drawn side by side, since
-its offset is stored. The cell is about 1.3 mm by 3.4 mm (4.5 mm2) and is not
-compacted.
+its offset is stored. SUM runs between two VSS guard tracks in every channel, its trunk
+comes first in the trunk column with 10 um of clearance, and TRK and TRKB leave the hold
+row on the side away from VH and SUM. The cell is about 1.5 mm by 3.8 mm (5.8 mm2) and
+is not compacted.
 
 ``layout/extract.tcl`` extracts capacitance and coupling the way signoff does, with
 parallel devices merged, and ``layout/merge_mult.py`` gives every merged device mult
-equal to M. The merged netlist has 544 MOS lines, 237 MIM units and about 4,000
-capacitors. SUM carries 0.78 pF to VSS, and 11 to 65 fF to each switch line that runs
-beside it (SNK, SNKB and TRKB).
+equal to M. The merged netlist has 550 MOS lines, 270 MIM lines and about 3,900
+capacitors. Besides its devices SUM carries 3.2 pF to VX, 1.8 pF to VSS (the guards
+included), 0.41 pF to VH, and about 1 fF or less to each switch line.
 
 Budgets
 -------
@@ -188,20 +192,20 @@ Quiescent current, idle with the clock running:
      - set how fast the gate lines recover from the turn-on kick
    * - VHV
      - vcn_main and vcp_main followers
-     - 10 and 10 uA
-     - hold the main cascode gate lines while bits switch
+     - 40 and 10 uA
+     - hold the main cascode gate lines while bits switch; vcn_main recovers fast enough at ss for the leg's kick to meet the cancel charge
    * - VHV
      - source copies
-     - 50 uA at full scale
-     - replicas conduct at all times, so the steering moves no channel charge
+     - 100 uA at full scale
+     - replicas conduct at all times, so the steering moves no channel charge; the 10:1 copy halves kp/kn's mismatch from the copy
    * - VHV
      - references and cascode bias
      - 12 uA
      - IREF and ICAS, N and P
    * - VHV
      - total
-     - about 244 uA
-     - schematic device currents at tt, idle
+     - 334 uA
+     - ``idle`` at tt, extracted core
    * - VDD
      - integrator, hold and comparator
      - 35.6 to 38.2 uA
@@ -212,14 +216,11 @@ Quiescent current, idle with the clock running:
      - ``idle`` less the blocks above
    * - VDD
      - total, idle with the clock running
-     - 54.2 uA at tt
+     - 54.6 uA at tt
      - ``iq_vdd`` (80 uA)
 
-The first ``.ci/run`` on a clean clone of this work took 54 min on 8 cores and 210
-CPU-minutes (user plus sys, measured with ``time``), while 60 CPU-minutes of crossing
-and low-code runs shared the machine. That is over the 200 CPU-minute budget. Most of it
-is the ripple bench (48 pulses), the 20 mismatch samples of ``pulse_fs_20us`` and of
-``copy_ratio``, and the drawn core's DRC (18 min in Magic and KLayout), so the next cuts
-are in the cost of each ripple pulse and in the core's DRC time. A second clean-clone run, with signoff/pending brought up to date, took 54 min and 243
-CPU-minutes, part of it alongside the end of the first, and ended SIGNOFF OPEN on the
-channel and SIGNOFF PASS on the core.
+The first clean-clone runs of ``.ci/run`` with the drawn core took 210 and 243
+CPU-minutes. The copy ratio's mismatch samples then moved to ``copy_mismatch`` (5 s a
+sample instead of 60 s), and the channel benches start 4 us sooner from a preset VH.
+The last clean-clone run took 35 min on 8 cores and 121 CPU-minutes (user plus sys,
+measured with ``time``), within the 200 CPU-minute budget.

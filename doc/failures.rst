@@ -243,8 +243,10 @@ Benches
 - **Hold drift read on the stop latch's edge.** ``vh_sum_drift_mv`` took VH and SUM
   where the stop latch crossed 0.9 V, while SUM was already stepping by Ia/Gm as the
   source turned off. The figure then followed the 7.4 ns above and read -0.046 or
-  -0.150 mV at tt from the same circuit. Both are now read where VX falls through VH,
-  tens of ns before the decision, which gives -0.171 mV at tt in both cases.
+  -0.150 mV at tt from the same circuit. Read where VX falls through VH it gave -0.171 mV
+  in both cases, but 12 of 20 mismatch samples in the next CI run never crossed (VX
+  stopped short of VH), which voided the mismatch row. Both are now read 0.5 us before
+  the anodic phase's nominal end, short of every trip.
 - **Copy ratio mismatch samples ran the whole bench.** The 20 samples of the copy ratio
   ran six output stages through three operating points each (60 s a sample with gmin
   stepping), about 20 CPU-minutes of CI. The sigma row now reads ``copy_mismatch``, the
@@ -268,7 +270,9 @@ Open
   With VDD absent SNKB is low, so the sink cascode gates float, and ELEC's rise couples
   them up to about 0.31 V through the 2520 cascode units. Near VDD = 0.65 V xsink_off
   turns on, the gates fall within 0.4 us and couple 1.77 uA back into ELEC. The fix, a
-  pull-down from NOVDD on every sink gate, needs a new output-stage pin and is not drawn.
+  pull-down from NOVDD on every sink gate, is now built and drawn (see Output stage), and
+  the row reads 0.996 uA on the extracted core, so this entry is closed. Most of what is
+  left is 1 us after the VHV ramp in the VDD-first order.
 - **Fixed charge at low codes on the extracted core.** ``bit_weights`` reads 100 % for
   bit 0 alone (it stops at once) and 56 to 72 pC short for bits 1 to 4, against 1.83 %
   worst on the first schematic. ``make lowcode`` (a code-2 pulse of 20 us at tt, 20
@@ -277,7 +281,13 @@ Open
   20 us, against 0.14 % on the schematic). About 0.7 mV reaches the comparator after the
   hold opens. The drawn core couples TRKB into SUM with 11 fF, which is about 0.27 mV on
   the hold edge, and the rest is not traced. SUM must be shielded from the switch lines
-  in the layout.
+  in the layout. Attempt 2 (see Offset storage and the drawn core) did that and brought
+  bit 0 alone to 35.6 % at tt and a code-2 pulse to -3.7 %; the row stays open.
 - **VH - SUM drift on the extracted core.** -0.199 mV at ff on the 20 us pulse and
-  -0.127 mV on the 50 us pulse at ff with high-resistance passives, against 0.1 mV.
+  -0.127 mV on the 50 us pulse at ff with high-resistance passives, against 0.1 mV,
+  read on the stop latch's edge. Read before the trip, the first drawn core gave -0.171
+  mV at tt and -0.227 mV at ff. Attempt 2 kept VH off the switch lines, raised the hold
+  capacitor to 7.3 pF and the loop's transconductor to 0.65 uA (-0.104 mV at ff), and
+  attempt 3 raised the capacitor to 9.1 pF (-0.083 mV at ff, -0.069 mV at tt), so the
+  row is met. The crossings are not run again.
 

@@ -60,19 +60,19 @@ their schematics, and say so in the column "From". The corners are tt (1.8 V, 5 
 
 | Row | Limit | Result | Where | From |
 |---|---|---|---|---|
-| Imbalance, 1 mA for 20 us, typical | at most 1 % | 0.363 % | tt | extracted core, pulse_fs_20us |
-| Imbalance, full scale for 20 us | at most 2.5 % | 0.627 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
-| Imbalance, worst of 20 mismatch samples | at most 4 % | 1.334 % (sigma 0.52 %) | tt | extracted core, pulse_fs_20us |
-| Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.409 pp | tt, worst of 8 phases with 25 ns steps | extracted core, ripple |
-| Main function, full scale for 50 us, typical | at most 1 % | 0.144 % | tt | extracted core, pulse_fs_50us |
-| Main function, full scale for 50 us | at most 2.5 % | 0.300 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_50us |
-| Imbalance at every corner, stretch | at most 1 % | 0.627 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
-| Droop, full scale over 50 us | at most 2 % | 1.391 % | worst of tt, ss, ff (ss) | schematic, droop |
-| Droop, stretch | at most 1 % | 1.391 %, not met | ss | schematic, droop |
-| Integrator phase margin | at least 55 deg | 75.7 deg | worst of tt, ss, ff (tt) | schematic, integrator_pm |
+| Imbalance, 1 mA for 20 us, typical | at most 1 % | 0.563 % | tt | extracted core, pulse_fs_20us |
+| Imbalance, full scale for 20 us | at most 2.5 % | 0.830 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
+| Imbalance, worst of 20 mismatch samples | at most 4 % | 1.065 % (mean +0.51 %, sigma 0.33 %) | tt | extracted core, pulse_fs_20us |
+| Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.226 pp | tt, worst of 8 phases with 25 ns steps (0.5) | extracted core, ripple |
+| Main function, full scale for 50 us, typical | at most 1 % | 0.231 % | tt | extracted core, pulse_fs_50us |
+| Main function, full scale for 50 us | at most 2.5 % | 0.397 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_50us |
+| Imbalance at every corner, stretch | at most 1 % | 0.830 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
+| Droop, full scale over 50 us | at most 2 % | 1.264 % | worst of tt, ss, ff (ss) | schematic, droop |
+| Droop, stretch | at most 1 % | 1.264 %, not met | ss | schematic, droop |
+| Integrator phase margin | at least 55 deg | 75.9 deg | worst of tt, ss, ff (tt) | schematic, integrator_pm |
 | Bias start-up, 1 us and 100 us ramps | started | started | tt, ss, ff | schematic, bias_startup |
-| VDD quiescent current | at most 80 uA | 54.2 uA | tt | extracted core, idle |
-| VHV quiescent current | none | 254 uA | tt | extracted core, idle |
+| VDD quiescent current | at most 80 uA | 54.6 uA | tt | extracted core, idle |
+| VHV quiescent current | none | 334 uA | tt | extracted core, idle |
 | Model against transistors | at most 0.5 pp | not built | | |
 | Sequencer bench, reset test, flow | | not built | | |
 
@@ -80,43 +80,49 @@ The project's own rows check the design review's findings:
 
 | Row | Limit | Result | Where | From |
 |---|---|---|---|---|
-| kp/kn - 1, SUM at VREF, 0.85, 1.00 and 1.17 mA | within 0.15 % | -0.123 % to +0.110 % | tt, ss, ff, each at 0 and 70 C | schematic, copy_ratio |
-| kp/kn - 1, mismatch sigma | at most 0.4 % | 0.431 %, not met | tt, 20 samples | schematic, copy_ratio |
+| kp/kn - 1, SUM at VREF, 0.85, 1.00 and 1.17 mA | within 0.15 % | -0.122 % to +0.110 % | tt, ss, ff, each at 0 and 70 C | schematic, copy_ratio |
+| kp/kn - 1, mismatch sigma | at most 0.4 % | 0.259 % | tt, 20 samples | schematic, copy_mismatch |
 | kp/kn - 1 of the drawn core alone | within 0.15 % | -0.110 % to +0.056 % | tt, ss, ff, each at 0 and 70 C | extracted core, core_copy_ratio (signoff/drocal_core.toml) |
-| Turn-on overshoot | at most 5 % | 7.89 %, not met | ff (3.1 % at tt) | schematic, droop |
-| Charge into SUM, worst steering edge | at most 5 fC | 3.94 fC | ff | schematic, edge_charge |
-| Full-scale current, smaller and larger of sink and source | 0.85 to 1.17 mA | 0.886 to 1.154 mA | tt, ss, ff, each at 0 and 70 C | extracted core, bias_dc |
+| Turn-on overshoot | at most 5 % | 3.40 % | worst of tt, ss, ff (ss) | schematic, droop |
+| Charge into SUM, worst steering edge | at most 5 fC | 4.28 fC | ff | schematic, edge_charge |
+| Full-scale current, smaller and larger of sink and source | 0.85 to 1.17 mA | 0.886 to 1.153 mA | tt, ss, ff, each at 0 and 70 C | extracted core, bias_dc |
 | VX peak, 50 us full scale | at most 1.51 V | 1.345 V | ff | extracted core, pulse_fs_50us |
 | Charge in the last microsecond of the window | at most 2 pC | 0.038 pC | ff | extracted core, pulse_fs_20us |
-| Comparator delay, 14 mV/us ramp | at most 25 ns | 20.0 ns | tt | schematic, comp_delay |
-| Comparator systematic offset | within 0.3 mV | +0.131 mV | ss | schematic, comp_delay |
-| Comparator offset after storage, mismatch sigma | at most 0.5 mV | 0.326 mV | tt, 20 samples | schematic, comp_offset |
-| Storage loop settling, phase margin | within 0.05 mV, at least 55 deg | 0 mV, 64.3 deg | tt | schematic, comp_offset, comp_loop |
+| Comparator delay, 14 mV/us ramp | at most 25 ns | 20.4 ns | tt | schematic, comp_delay |
+| Comparator systematic offset | within 0.3 mV | +0.106 mV | ss | schematic, comp_delay |
+| Comparator offset after storage, mismatch sigma | at most 0.5 mV | 0.331 mV | tt, 20 samples | schematic, comp_offset |
+| Storage loop settling, phase margin | within 0.05 mV, at least 55 deg | 0.0003 mV, 60.0 deg | ss, tt | schematic, comp_offset, comp_loop |
 | Integrator reset | at most 0.5 us | 0.32 us | ss | schematic, th_pedestal |
-| VH - SUM drift, block bench | within 0.1 mV | 0.042 mV | ff | schematic, th_pedestal |
-| VH - SUM drift, 20 us pulse | within 0.1 mV | -0.199 mV, not met | ff (-0.050 mV at tt) | extracted core, pulse_fs_20us |
-| Integrator, hold and comparator current | at most 40 uA | 38.2 uA | ff | schematic, th_pedestal |
-| Hold pedestal, hold droop over 110 us | within 0.3 mV | -0.147 mV, 0.070 mV | ff | schematic, th_pedestal |
+| VH - SUM drift, block bench | within 0.1 mV | 0.018 mV | ff | schematic, th_pedestal |
+| VH - SUM drift, 20 us pulse | within 0.1 mV | -0.083 mV | ff (-0.069 mV at tt) | extracted core, pulse_fs_20us |
+| Integrator, hold and comparator current | at most 40 uA | 38.5 uA | ff | schematic, th_pedestal |
+| Hold pedestal, hold droop over 110 us | within 0.3 mV | -0.064 mV, 0.030 mV | ff | schematic, th_pedestal |
 | STOP to level-shifted source switch | at most 15 ns | 1.64 ns | ss | schematic, ctl_stop |
-| Electrode current, VDD absent and VDD ramp | at most 1 uA | 5.57 uA, not met | tt, VHV first | extracted core, supply_seq |
-| Electrode current while VHV ramps | at most 10 uA | 5.66 uA | tt, VHV first | extracted core, supply_seq |
+| Electrode current, VDD absent and VDD ramp | at most 1 uA | 0.996 uA | tt, VDD first | extracted core, supply_seq |
+| Electrode current while VHV ramps | at most 10 uA | 5.28 uA | tt, VHV first | extracted core, supply_seq |
 | Highest 1.8 V net during the ramps | at most 1.95 V | 1.80 V | tt, both orders | extracted core, supply_seq |
-| Second of two consecutive pulses | at most 2.5 % | 0.364 % | tt | extracted core, two_pulse |
-| Each bit alone, worst imbalance | at most 10 % | 100 %, not met (bit 0) | tt | extracted core, bit_weights |
-| Each bit alone, main current against its weight | within 5 % | 0.81 % | tt | extracted core, bit_weights |
+| Second of two consecutive pulses | at most 2.5 % | 0.597 % | tt | extracted core, two_pulse |
+| Each bit alone, worst imbalance | at most 10 % | 35.6 %, not met (bit 0) | tt | extracted core, bit_weights |
+| Each bit alone, main current against its weight | within 5 % | 0.82 % | tt | extracted core, bit_weights |
 
 The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error,
 and matches its schematic in LVS, in signoff/drocal_core.toml, which also catches the
 planted layout fault (a sink ladder stage's gate moved from vbn to vcn).
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their
-figures and reasons. The worst of them is a fixed charge of about 70 pC that reaches
-the integrator after the hold opens on the extracted core. It costs 0.36 % at full
-scale and 20 us, but it stops bit 0 alone at once and puts a code-2 pulse 11.6 % out
-(`make lowcode`). The notes in doc/ hold the Architecture notes, the Design review with
-its coverage, the Design failures, and the Crossings. The channel needs 8 us after power-up
-before its first START, while the comparator's storage loop pulls VH from its
-start-up level.
+figures and reasons. The worst of them is a fixed error of about 0.25 mV at the
+comparator (the hold edge and the comparator's deliberate lead), which is 25 pC on a
+bit-0 pulse of 4 us and leaves bit 0 alone 35.6 % out. A code-2 pulse of 20 us was 3.7 %
+out at tt on the extracted core with the 7.3 pF hold capacitor of the step before the
+last (a run outside CI, not repeated). The imbalance figures move by up to
+0.037 pp between runs whose extracted netlists list the same capacitors in another
+order, because the stop lands on one of two time steps 7.4 ns apart (the ripple row read
+0.209 pp in the clean-clone run before this one). The notes in doc/ hold the
+Architecture notes, the Design review with its coverage, the Design failures, and the
+Crossings. The channel needs 8 us after power-up before its first START, while the
+comparator's storage loop pulls VH from its start-up level (5.8 us at tt from a free
+VH). The channel benches therefore preset VH at the operating point and start the
+pulse at 4.2 us.
 
 ## Commands
 
@@ -145,13 +151,12 @@ signoff/pending, which lists every figure not yet met and every part not yet bui
 
 ## Run time
 
-A 20 us full-scale pulse took 38 s on one thread from schematics on an idle machine,
-and 77 s on the extracted core in the CI run, where eight runs shared the 8 cores.
-`make pulse` (50 us a phase) took 215 s there. The first `.ci/run` on a clean clone of this work took 54 min on 8 cores and 210
-CPU-minutes (user plus sys, measured with `time`), while 60 CPU-minutes of crossing and
-low-code runs shared the machine. That is over the 200 CPU-minute budget. Most of it is
-the ripple bench (48 pulses), the 20 mismatch samples of `pulse_fs_20us` and of
-`copy_ratio`, and the drawn core's DRC (18 min in Magic and KLayout), so the next cuts
-are in the cost of each ripple pulse and in the core's DRC time. A second clean-clone run, with signoff/pending brought up to date, took 54 min and 243
-CPU-minutes, part of it alongside the end of the first, and ended SIGNOFF OPEN on the
-channel and SIGNOFF PASS on the core.
+`.ci/run` on a clean clone of this tree took 35 min on 8 cores and 121 CPU-minutes (user
+plus sys, measured with `time`), against the budget of 200 CPU-minutes. It ended SIGNOFF
+OPEN on the channel, with every miss on signoff/pending, and SIGNOFF PASS on the drawn
+core. The largest parts are the ripple bench (48 pulses), the 20 mismatch samples of
+`pulse_fs_20us`, and the core's DRC in Magic and KLayout (16 min of wall time). A 20 us
+full-scale pulse on the extracted core takes about 60 s on one thread, and `signoff sim`
+spends about 4 minutes before the first run checking the merged extraction against the
+schematic. The clean-clone run before it, on the same circuit, took 42 min and 155
+CPU-minutes with other runs on the machine.

@@ -6,8 +6,10 @@ ranges allow, outside CI, by ``make crossings`` (the configuration in
 ``crossings/drocal_crossings.toml``). The channel bench ``pulse_fs_50us`` ran on the
 extracted core, and the block benches on the schematics. The run took 25 CPU-minutes.
 
-These runs predate the NOVDD pull-downs, the gate-to-mid MIMs, the 10:1 source copy,
-the 9.1 pF hold capacitor and the guarded SUM routing, and were not repeated after them.
+The table below is the second run, after the NOVDD pull-downs, the gate-to-mid MIMs,
+the 10:1 source copy, the 9.1 pF hold capacitor and the guarded SUM routing. It took
+22 CPU-minutes (5.7 min on 8 cores). The drift is read 0.5 us before the anodic
+phase's nominal end, as in CI.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +58,7 @@ Results, with the limit of the row that each figure feeds:
      - fast_high_rc
    * - bias_dc, full scale (mA)
      - 0.85 to 1.17
-     - 0.886
+     - 0.886 to 0.887
      - 1.127 to 1.128
      - **1.184**
      - 0.862
@@ -69,15 +71,15 @@ Results, with the limit of the row that each figure feeds:
    * - copy_ratio, kp/kn - 1 (%)
      - within 0.15
      - +0.110
-     - -0.083
+     - -0.081
      - +0.110
-     - -0.123
+     - -0.122
    * - droop, droop (%)
      - at most 2
-     - 1.39
-     - 0.39
-     - 0.32
-     - 1.96
+     - 1.26
+     - 0.40
+     - 0.29
+     - 1.995
    * - droop, ELEC to the nearer rail (V)
      - 0.4, the legs' compliance
      - 0.843
@@ -86,34 +88,34 @@ Results, with the limit of the row that each figure feeds:
      - 1.381
    * - droop, turn-on overshoot (%)
      - at most 5
-     - 3.76
-     - **6.45**
-     - 4.58
-     - 3.60
+     - 3.40
+     - 2.64
+     - **8.68**
+     - 2.45
    * - edge_charge, worst edge (fC)
      - at most 5
-     - 2.45
-     - 3.23
-     - 2.47
-     - 4.09
+     - 3.07
+     - 3.33
+     - 2.65
+     - 4.06
    * - integrator_pm, phase margin (deg)
      - at least 55
-     - 76.0
-     - 76.3
-     - 75.6
+     - 76.1
+     - 76.5
+     - 75.8
      - 76.7
    * - th_pedestal, pedestal (mV)
      - within 0.3
-     - -0.051
-     - -0.049
-     - -0.065
-     - -0.115
+     - -0.022
+     - -0.021
+     - -0.028
+     - -0.050
    * - th_pedestal, hold droop (mV)
      - at most 0.3
-     - 0.039
-     - 0.052
-     - 0.050
-     - 0.055
+     - 0.017
+     - 0.022
+     - 0.022
+     - 0.024
    * - th_pedestal, integrator reset (us)
      - at most 0.5
      - 0.32
@@ -122,16 +124,16 @@ Results, with the limit of the row that each figure feeds:
      - 0.17
    * - comp_delay, delay (ns)
      - at most 25
-     - 17.4
-     - 15.9
-     - 18.2
-     - 17.8
+     - 19.3
+     - 18.5
+     - 19.6
+     - 19.3
    * - comp_offset, offset after storage (mV)
      - (systematic, no mismatch)
-     - -0.245
-     - -0.227
-     - -0.257
-     - -0.255
+     - -0.272
+     - -0.264
+     - -0.277
+     - -0.276
    * - ctl_stop, STOP to source switch (ns)
      - at most 15
      - 1.64
@@ -140,22 +142,22 @@ Results, with the limit of the row that each figure feeds:
      - 0.71
    * - pulse_fs_50us, imbalance (%)
      - at most 2.5
-     - 0.300
-     - 0.095
-     - 0.287
-     - 0.044
+     - 0.397
+     - 0.130
+     - 0.340
+     - 0.143
    * - pulse_fs_50us, VX peak (V)
      - at most 1.51
      - 1.022
-     - 1.324
-     - 1.298
+     - 1.323
+     - 1.297
      - 1.070
    * - pulse_fs_50us, VH - SUM drift (mV)
      - within 0.1
-     - **-0.103**
-     - -0.087
-     - -0.006
-     - **-0.127**
+     - -0.047
+     - -0.075
+     - -0.062
+     - -0.053
 
 Figures in bold miss their limit at that crossing. Every block kept working at every
 crossing. The misses stand in ``signoff/pending``:
@@ -163,7 +165,11 @@ crossing. The misses stand in ``signoff/pending``:
 - Full scale reaches 1.184 mA at ss with low-resistance passives, because the bias
   reference's PTAT and CTAT currents both scale with the sheet resistance, and the ss
   transistors add to it. The electrode then ends 0.373 V from the 4.5 V rail.
-- The turn-on overshoot misses 5 % at ff and 70 C, as at the ff corner.
-- On a 50 us pulse, VH - SUM drifts by just over 0.1 mV at the slow and cold crossing and
-  at ff with high-resistance passives, where SUM moves furthest between the hold and the
-  trip.
+- The turn-on overshoot reaches 8.68 % at the same crossing (3.40 % at the ss corner
+  with high-resistance passives). The full-scale current is 18 % higher there than at
+  the ss corner, and the cause is not traced yet.
+- Droop is 1.995 % at ff with high-resistance passives, inside 2 % by 5 parts in 1000.
+
+In the first run, before these changes, the drift was -0.103 mV (slow_cold) and
+-0.127 mV (fast_high_rc) read on the stop latch's edge, and the overshoot 6.45 % at
+fast_hot_low.

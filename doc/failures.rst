@@ -212,7 +212,8 @@ Output stage
   a slower cancel inverter (droop 1.74 % at ss), and holding the mid node up while the
   leg is off, which costs the leg's full current. Droop at ss is mostly the vbn loop
   still settling (about 1 mV high at 3 us), so overshoot and droop trade against each
-  other through the loop.
+  other through the loop. The second crossing run found 8.68 % at ss with low-resistance passives,
+  where full scale is 1.18 mA, so the row holds at the corners and not at that crossing.
 - **Sink cascode gates floated with VDD absent.** ELEC's rise lifted them to 0.31 V, and
   they dumped 1.77 uA back into ELEC as VDD rose. A thick-oxide pull-down from NOVDD on
   every sink gate holds them low (0.046 and 0.045 uA in the two orders on the schematic
@@ -289,5 +290,5 @@ Open
   mV at tt and -0.227 mV at ff. Attempt 2 kept VH off the switch lines, raised the hold
   capacitor to 7.3 pF and the loop's transconductor to 0.65 uA (-0.104 mV at ff), and
   attempt 3 raised the capacitor to 9.1 pF (-0.083 mV at ff, -0.069 mV at tt), so the
-  row is met. The crossings are not run again.
+  row is met. The second crossing run gave -0.047 to -0.075 mV on the 50 us pulse.
 

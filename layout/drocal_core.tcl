@@ -107,11 +107,14 @@ proc make_device {type w l nf} {
 # terminal goes up on met3 from a short met2 bar to its net's track, or down to the
 # channel below for nets the row lists as down. Tracks of nets that reach more than
 # one channel end on a met4 trunk at the left. Nets a row lists as low take the
-# lowest tracks of its channel, in that order.
+# lowest tracks of its channel, in that order, and nets it lists as high the highest.
+# The shielded net runs between two VSS guard tracks in every channel where it is not
+# listed high, and its trunk comes first with 10 um of clearance.
 set rows {}
-proc row {items {share {}} {down {}} {low {}}} {
+set shielded SUM
+proc row {items {share {}} {down {}} {low {}} {high {}}} {
     global rows
-    lappend rows [dict create items $items share $share down $down low $low]
+    lappend rows [dict create items $items share $share down $down low $low high $high]
 }
 
 # Nets in low go first, in that order, and nets in high last.
@@ -146,7 +149,7 @@ proc item_nets {item} {
 }
 
 proc draw_all {x_left ports probes} {
-    global rows u track_width wide_width bar_width wide_nets geometry
+    global rows u track_width wide_width bar_width wide_nets geometry shielded
     set labels [concat $ports $probes]
 
     # DEVICE CELLS FIRST
@@ -169,13 +172,15 @@ proc draw_all {x_left ports probes} {
             }
         }
     }
-    # SUM's trunk goes first, at the far left, so that no other track passes under it,
-    # and the comparator's last, so that its fast nodes stay short
+    # the shielded trunk goes first, so that no other track passes under it, and the
+    # comparator's last, so that its fast nodes stay short
     set trunks {}
     foreach net [lsort [array names in_channel]] {
         if {[llength $in_channel($net)] > 1 || $net in $ports} {lappend trunks $net}
     }
-    if {"SUM" in $trunks} {set trunks [concat SUM [lsearch -all -inline -not -exact $trunks SUM]]}
+    if {$shielded in $trunks} {
+        set trunks [concat $shielded [lsearch -all -inline -not -exact $trunks $shielded]]
+    }
     foreach net $::comparator_trunks {
         if {$net in $trunks} {set trunks [concat [lsearch -all -inline -not -exact $trunks $net] $net]}
     }
@@ -191,7 +196,7 @@ proc draw_all {x_left ports probes} {
         set trunk_w($net) $width
         set x [expr {$x + $width/2 + 100}]
         # 10 um clear of the next trunk, which may run the whole height beside it
-        if {$net eq "SUM"} {set x [expr {$x + 10*$u}]}
+        if {$net eq $shielded} {set x [expr {$x + 10*$u}]}
     }
     set x_start [expr {$x + 10*$u}]
 
@@ -291,11 +296,6 @@ proc draw_all {x_left ports probes} {
         if {$r + 1 < $nrows} {
             foreach net [dict get [lindex $rows [expr {$r+1}]] down] {if {$net ni $nets} {lappend nets $net}}
         }
-        # SUM runs between two VSS guard tracks, so that no switch line runs beside it.
-        # The hold channel carries no switch line. There VH takes the highest track with
-        # SUM under it, so that VH meets no other riser and its neighbour follows it.
-        set high {}
-        if {"VH" in $nets} {set high {SUM VH}}
         set slots {}
         set slot_of [dict create]
         foreach group [dict get $row share] {
@@ -311,9 +311,10 @@ proc draw_all {x_left ports probes} {
                 lappend slots [list $net]
             }
         }
+        set high [dict get $row high]
         set slots [order_slots $slots [dict get $row low] $high]
-        set i [lsearch -exact $slots SUM]
-        if {$i >= 0 && "VH" ni $nets} {
+        set i [lsearch -exact $slots $shielded]
+        if {$i >= 0 && $shielded ni $high} {
             set slots [linsert $slots [expr {$i + 1}] guard_above]
             set slots [linsert $slots $i guard_below]
         }
@@ -347,9 +348,9 @@ proc draw_all {x_left ports probes} {
             pad metal3 $sx $ty 45
             lappend span($net) $sx
         }
-        if {[info exists span(SUM)]} {
-            set x1 [tcl::mathfunc::min {*}$span(SUM) $trunk_x(SUM) $trunk_x(VSS)]
-            set x2 [tcl::mathfunc::max {*}$span(SUM)]
+        if {[info exists span($shielded)]} {
+            set x1 [tcl::mathfunc::min {*}$span($shielded) $trunk_x($shielded) $trunk_x(VSS)]
+            set x2 [tcl::mathfunc::max {*}$span($shielded)]
             foreach guard {guard_below guard_above} {
                 if {![dict exists $track_y $guard]} continue
                 set ty [dict get $track_y $guard]
@@ -631,9 +632,11 @@ proc integrator {} {
 }
 
 # HOLD SWITCH
-# TRK and TRKB go down to the channel below, away from VH and SUM. The switches have VH
-# on their drains and come in this order because that left the least difference
-# between the TRK and TRKB coupling into VH (0.1 fF).
+# TRK and TRKB go down to the channel below, away from VH and SUM. The hold channel then
+# carries no switch line, and VH takes its highest track with SUM under it, so that VH
+# meets no other riser. The switches have VH on their drains and come in this order
+# because that left the least difference between the TRK and TRKB coupling into VH
+# (0.1 fF).
 proc hold {} {
     row [list \
         [dev nfet_01v8 0.42 0.15 1 MID TRK AZ VSS] \
@@ -643,7 +646,7 @@ proc hold {} {
         [dev nfet_01v8 1 0.15 1 VH TRK MID VSS] \
         [dev nfet_01v8 0.5 0.15 1 VH TRKB VH VSS] \
         [dev pfet_01v8 1 0.15 1 VH TRK VH VDD] \
-        {*}[repeat 5 [mim 30 30 VH SUM]]] {} {TRK TRKB} {MID AZ VDD}
+        {*}[repeat 5 [mim 30 30 VH SUM]]] {} {TRK TRKB} {MID AZ VDD} {SUM VH}
 }
 
 # COMPARATOR

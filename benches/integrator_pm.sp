@@ -1,73 +1,95 @@
 Integrator phase margin, reset and integrating loops
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../spice/drocal_integrator.spice
-.include ../spice/drocal_th.spice
-.include ../spice/drocal_comp.spice
+.include ../spice/drocal_core.spice
 .param vdd=1.8 vhv=5.0
 
-* SUPPLY
-VDD vdd 0 {vdd}
-
-* BIAS
-* Ideal 2 uA sinks stand for drocal_bias
-IBR ibr 0 2u
-IBS ibs 0 2u
-IBT ibt 0 2u
-ICR icr 0 2u
-ICS ics 0 2u
-ICT ict 0 2u
+* SUPPLIES AND LEVELS
+vhv vhv 0 {vhv}
+vdd vdd 0 {vdd}
+vhigh high 0 {vdd}
 
 * LOOP GAIN
 * The ac source sits on VREF, and the loop gain is taken as v(SUM) / (v(VREF) - v(SUM)),
-* the fed-back signal over the error. Both loops close inside the cell, so no wire
-* can be cut. A copy with the inverting gate cut agreed within 1 degree at tt.
-VREFR refr 0 dc 0.6 ac 1
-VREFS refs 0 dc 0.6 ac 1
-VREFT reft 0 dc 0.6 ac 1
+* the fed-back signal over the error. Both loops close inside the core, so no wire
+* can be cut. Bias currents are ideal, as in the core's copy-ratio bench.
+vrefr ref_r 0 dc 0.6 ac 1
+vrefs ref_s 0 dc 0.6 ac 1
+vreft ref_t 0 dc 0.6 ac 1
 
 * RESET LOOP
-* Reset closed, hold tracking
-XINTR vdd 0 sumr vxr refr ibr vdd 0 drocal_integrator
-XTHR vdd 0 azr vhr sumr vdd 0 drocal_th
-XCMPR vdd 0 vxr vhr azr icr 0 stopr drocal_comp
-CSUMR sumr 0 1p
-CSTOPR stopr 0 10f
+* Reset closed, hold tracking, every leg off
+irefn_r vhv refn_r 3.968u
+icasn_r vhv casn_r 2u
+irefp_r refp_r 0 3.968u
+icasp_r casp_r 0 2u
+iota_r ota_r 0 2u
+icmp_r cmp_r 0 2u
+velec_r elec_r 0 {vhv/2}
+vdump_r dump_r 0 0.6
+xr vdd 0 vhv elec_r dump_r ref_r refn_r casn_r refp_r casp_r ota_r cmp_r
++ 0 0 0 0 0 0 high high high high high high
++ 0 0 0 0 0 0 high high high high high high
++ 0 0 0 0 0 0 vhv vhv vhv vhv vhv vhv
++ high 0 high 0 0 stop_r 0 drocal_core
 
 * INTEGRATING LOOP AT THE START
-* Reset open, hold still tracking. The inductor and source hold VX at DC only.
-XINTS vdd 0 sums vxs refs ibs 0 vdd drocal_integrator
-XTHS vdd 0 azs vhs sums vdd 0 drocal_th
-XCMPS vdd 0 vxs vhs azs ics 0 stops drocal_comp
-CSUMS sums 0 1p
-CSTOPS stops 0 10f
-LDCS vxs dcs 1e9
-VDCS dcs sums 0
+* The reset NMOS is held in weak inversion by a diode of the same size at 10 nA with
+* its source at VREF, so it gives VX a DC level at SUM through about 2.6 MOhm at every
+* corner, and its zero sits near 1 kHz, far under the crossover.
+vlevel_s level_s 0 0.6
+xdiode_s leak_s leak_s level_s 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+ileak_s vdd leak_s 10n
+irefn_s vhv refn_s 3.968u
+icasn_s vhv casn_s 2u
+irefp_s refp_s 0 3.968u
+icasp_s casp_s 0 2u
+iota_s ota_s 0 2u
+icmp_s cmp_s 0 2u
+velec_s elec_s 0 {vhv/2}
+vdump_s dump_s 0 0.6
+xs vdd 0 vhv elec_s dump_s ref_s refn_s casn_s refp_s casp_s ota_s cmp_s
++ 0 0 0 0 0 0 high high high high high high
++ 0 0 0 0 0 0 high high high high high high
++ 0 0 0 0 0 0 vhv vhv vhv vhv vhv vhv
++ leak_s high high 0 0 stop_s 0 drocal_core
 
 * INTEGRATING LOOP AT THE TOP OF THE SWING
-* VX at VDD - 0.2 V, hold open
-XINTT vdd 0 sumt vxt reft ibt 0 vdd drocal_integrator
-XTHT vdd 0 azt vht sumt 0 vdd drocal_th
-XCMPT vdd 0 vxt vht azt ict 0 stopt drocal_comp
-CSUMT sumt 0 1p
-CSTOPT stopt 0 10f
-LDCT vxt dct 1e9
-VDCT dct sumt {vdd-0.8}
-* Stands for the charge on the hold capacitor, so VH has a DC level
-RVHT vht reft 1e12
+* Bit 0's sink replica draws 13 nA from SUM, which the OTA returns through the reset
+* PMOS held in weak inversion. A diode of the same size at the same current sets that
+* PMOS's gate, so VX settles near VDD - 0.2 V at every corner. Hold open, as during
+* the pulse.
+vtop top 0 {vdd-0.2}
+xdiode_t top leak_t leak_t vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+ileak_t leak_t 0 13n
+irefn_t vhv refn_t 3.968u
+icasn_t vhv casn_t 2u
+irefp_t refp_t 0 3.968u
+icasp_t casp_t 0 2u
+iota_t ota_t 0 2u
+icmp_t cmp_t 0 2u
+velec_t elec_t 0 {vhv/2}
+vdump_t dump_t 0 0.6
+xt vdd 0 vhv elec_t dump_t ref_t refn_t casn_t refp_t casp_t ota_t cmp_t
++ high 0 0 0 0 0 0 high high high high high
++ 0 0 0 0 0 0 high high high high high high
++ 0 0 0 0 0 0 vhv vhv vhv vhv vhv vhv
++ 0 leak_t 0 high 0 stop_t 0 drocal_core
 
 .control
 op
-echo "op_vx_reset_v = $&v(vxr)"
-echo "op_sum_reset_v = $&v(sumr)"
-echo "op_vx_start_v = $&v(vxs)"
-echo "op_sum_start_v = $&v(sums)"
-echo "op_vx_top_v = $&v(vxt)"
-echo "op_sum_top_v = $&v(sumt)"
+let vx_reset = v(xr.vx)
+let vx_start = v(xs.vx)
+let vx_top = v(xt.vx)
+let sum_top = v(xt.sum)
+echo "op_vx_reset_v = $&vx_reset"
+echo "op_vx_start_v = $&vx_start"
+echo "op_vx_top_v = $&vx_top"
+echo "op_sum_top_v = $&sum_top"
 
-ac dec 50 1k 1g
-let loop_reset = v(sumr)/(v(refr)-v(sumr))
-let loop_start = v(sums)/(v(refs)-v(sums))
-let loop_top = v(sumt)/(v(reft)-v(sumt))
+ac dec 50 100 1g
+let loop_reset = v(xr.sum)/(v(ref_r)-v(xr.sum))
+let loop_start = v(xs.sum)/(v(ref_s)-v(xs.sum))
+let loop_top = v(xt.sum)/(v(ref_t)-v(xt.sum))
 let gain_reset = db(loop_reset)
 let gain_start = db(loop_start)
 let gain_top = db(loop_top)

@@ -214,6 +214,30 @@ Output stage
   still settling (about 1 mV high at 3 us), so overshoot and droop trade against each
   other through the loop. The second crossing run found 8.68 % at ss with low-resistance passives,
   where full scale is 1.18 mA, so the row holds at the corners and not at that crossing.
+- **Cancel charge timed by the control, kick timed by the gate (overshoot, attempt 3).**
+  At slow_low_rc the overshoot is on the sink side (8.68 %, the source gives 2.0 %). Every
+  cancel inverter is the same 0.42/0.15 pair, so bits 0 to 4 discharge their smaller MIMs
+  within 10 to 80 ns of SNK, while bits 2 to 5 kick only once their cascode gates pass
+  about 0.85 V on the slow rise of vcn_main, 50 to 200 ns after the edge. vbn dips by
+  37 mV for about 80 ns and winds IREF_N up by 5.7 mV. With low-resistance passives the
+  legs reach full current 0.15 us after the edge, at the top of that windup, and the vbn
+  loop (more current, smaller MIMs) has settled by 2 us, so the whole windup reads as
+  overshoot. At ss the windup is 7.2 mV, but the legs rise more slowly and the loop is
+  still settling at 2 us, so it reads as droop (1.26 %) instead.
+- **Cancel charge against kick charge over corners.** With vbn held by an ideal source
+  the legs kick 23.1 to 27.8 pC into vbn (ss lowest, ff highest) and the sink cancel MIMs
+  take out 32.9 to 46.5 pC, because the MIM corner and VDD scale them and not the kick.
+  The excess (19.0 pC at ss, 20.5 pC at fast_high_rc) is what the loop still carries at
+  2 us, which sets the droop there.
+- **Attempt 3 rejected.** Cancel ramps made equal for every bit (longer pull-downs on bits
+  0 to 4) gave 5.19 % at slow_low_rc but 9.3 % at ff and 7.1 % at fast_hot_low, where the
+  gates rise within 40 ns. Pull-downs driven from each cascode gate instead of SNK
+  (nfet_01v8, 0.8 x cancel MIMs) cut droop at ss and fast_high_rc to 0.71 to 1.11 %, but
+  left the fast corners at 11 to 42 %, or slow_low_rc at 9 %, depending on width. A
+  thick-oxide pull-down on the gate turned on too late at ss and slow_low_rc. The kick's
+  timing spans about four times over the corners, because it follows the gate line's
+  rise, so a cancel must be timed by the leg itself, or the gate line must rise at the
+  same rate at every corner. The row stays open at that crossing.
 - **Sink cascode gates floated with VDD absent.** ELEC's rise lifted them to 0.31 V, and
   they dumped 1.77 uA back into ELEC as VDD rose. A thick-oxide pull-down from NOVDD on
   every sink gate holds them low (0.046 and 0.045 uA in the two orders on the schematic
@@ -252,6 +276,16 @@ Benches
   ran six output stages through three operating points each (60 s a sample with gmin
   stepping), about 20 CPU-minutes of CI. The sigma row now reads ``copy_mismatch``, the
   mid-swing sink and source at 1.00 mA alone, 5 s a sample, with the same figure.
+- **Droop and phase margin ran on schematics.** ``droop`` and ``integrator_pm`` still
+  simulated drocal_outstage and the integrator, hold and comparator schematics after the
+  core was drawn. Both now instantiate drocal_core, so signoff simulates its merged
+  extraction. A DC sweep for the compliance point took about 8 s a point on the core
+  (gmin stepping at every point), so ``droop`` ramps ELEC at 20 mV/us in the transient
+  on two more cores instead. Neither VX nor SUM is a port of the core, so the
+  integrating loops get their DC path from the reset switch itself, held in weak
+  inversion by a bench diode of the same size: the NMOS at 10 nA at the start of the
+  swing, and at the top the PMOS carrying bit 0's sink replica current (VX at 1.599 V
+  at tt). A fixed 0.9 V on the NMOS's gate left VX at 1.27 V at ss.
 - **Channel runs spent time in pin buffers.** The 46 kit buffers on the sequencer's pins
   and status outputs fed no analog block. Without them a 20 us pulse takes 38 s on one
   thread instead of about 100 s.

@@ -20,6 +20,19 @@ Bias
   current over 1 us windows.
 - **IREF_P rose with its drain voltage.** With L = 1 um NMOS cascodes it rose 2.9 % at a
   4.8 V node at ff. Fixed with L = 4 um cascodes, 1.6 %.
+- **Full scale over 1.17 mA at the slow, low-resistance crossing (attempt 1).** It reads
+  1.184 mA there. Besides the sheet (+17.3 % at low R, -12.1 % at high R against tt, on
+  the bias block alone), the 0.35 um high-po resistors move 3.4 % with poly CD, which
+  the kit ties to the MOS corner (ss makes them lower), the K = 8 device's DIBL and the
+  PMOS mirrors' unequal drains add 2 % from VDD, and the MOS corner about 1 %. At the
+  corners ss comes with high R, so the CD term partly cancels the sheet, and at that
+  crossing it adds to it. A trial with 1.41 um resistors, an LVT cascode on the K = 8
+  device, 16/8 mirrors and a cascoded 5 V diode cut the process term to 0.5 % and VDD to
+  0.5 %, and gave 0.869 to 1.168 mA over corners and crossings, but tt fell to 0.992 mA
+  and ff rose from 1.153 to 1.165 mA, which by hand estimate takes about 19 mV from the
+  compliance margin at ff and 4.5 V (110 mV). It was not kept. The sheet alone puts a 1.000 mA tt at 1.173
+  to 1.176 mA at low R, so the bound needs a lower tt target or a reference that rises
+  less than 1/R.
 
 Integrator, hold and comparator
 -------------------------------

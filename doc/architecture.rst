@@ -34,9 +34,10 @@ preamplifier's gain, remain.
 
 The hold path is two switches in series. In hold their middle node is tied to SUM, so
 the switch on VH has only the stored few millivolts across it and does not leak, even
-with AZ at a rail. The transconductor is 4 % unbalanced on purpose, so STOP leads the
-crossing by about 0.09 mV and takes back part of the comparator's delay on a 14 mV/us
-ramp. That lead is a fixed charge, so it is kept as small as the delay row allows.
+with AZ at a rail. The tie is a PMOS on TRK, so it closes at the end of TRK's fall,
+after the VH switch has opened, because TRKB leads TRK by 50 to 70 ps from the control
+block's drivers. The transconductor's halves are equal, so STOP has no lead: every
+microvolt of lead is a fixed charge, which on a bit-0 pulse of 4 us is 0.14 %.
 
 The loop slews at about 0.17 V/us, so after power-up it needs about 6 us to pull VH from
 its start-up level. The first START must come at least 8 us after VDD is up. The
@@ -153,13 +154,13 @@ Imbalance at 1 mA and 20 us, where Qc is 20 nC and 1 mV at the comparator is 0.4
      - 20 fC
      - 0.12 %
      - ``edge_charge``
-   * - Stop path after the lead, about 15 ns at 1 mA
-     - 15 pC
-     - 0.08 %
+   * - Stop path, about 25 ns at 1 mA
+     - 25 pC
+     - 0.13 %
      - ``comp_delay``, ``stop_path_ctl``
    * - Systematic sum
      -
-     - 0.65 %
+     - 0.70 %
      -
    * - Comparator offset, sigma
      - 0.5 mV

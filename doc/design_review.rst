@@ -33,8 +33,8 @@ First review
      - serious
      - 0.4 V compliance at 1.17 mA for main legs and replicas, with the bench source in
        the headroom count.
-     - ``droop`` (``droop_pct``, ``compliance_v``) at every corner. The ff, 70 C, 4.5 V
-       crossing is not a configured corner and is not run yet.
+     - ``droop`` (``droop_pct``, ``compliance_v``) at every corner on the drawn core,
+       and ``compliance_margin`` with VHV at 4.5 V at every corner
    * - 3
      - A 50 to 60 pF capacitor swings 1.2 to 1.5 V at ff for 50 us, VX clips, the sink
        replica drops out and charge goes unrecorded.
@@ -272,8 +272,9 @@ corner. Each repair and what covers it:
    * - 7
      - imbalance_1ma_extracted passed on the schematic.
      - serious
-     - The core is drawn and every channel bench runs on its merged extraction.
-     - ``imbalance_1ma_extracted`` on the extracted core
+     - The core is drawn and every channel bench runs on its merged extraction, as do
+       ``droop`` and ``integrator_pm``.
+     - ``imbalance_1ma_extracted`` on the extracted core, ``droop``, ``integrator_pm``
    * - 8
      - The output stage idles at 229 uA from VHV with no budget.
      - minor
@@ -296,8 +297,12 @@ corner. Each repair and what covers it:
    * - 11
      - At ff, 70 C and 4.5 V the electrode ends 30 mV inside the compliance point.
      - serious
-     - Not fixed. It stands in ``signoff/pending``.
-     - ``make crossings``, recorded in the Crossings notes
+     - The compliance point is measured instead of assumed: the headroom at which a leg
+       has lost 1 % of its static current, found on the drawn core from a slow ramp of
+       ELEC. The sink's is 0.32 V at ff and 4.5 V, so the 50 us pulse keeps more than
+       100 mV of margin there. The output stage was not changed.
+     - ``compliance_margin`` (``droop.compliance_margin_v``) at every corner with VHV at
+       4.5 V, and ``make crossings``
    * - 12
      - CI took 326 CPU-minutes against 200.
      - serious

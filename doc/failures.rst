@@ -79,7 +79,21 @@ Integrator, hold and comparator
   25 pC short on the extracted core: the hold edge moves VX - VH by -0.15 mV and the
   trip point sits +0.10 mV off, and the layout's own share is about 7 pC. Meeting 10 %
   at bit 0 needs less than 0.072 mV of fixed error in all, so a comparator that meets
-  the delay row with no lead and a hold edge below about 0.03 mV. Not tried yet.
+  the delay row with no lead and a hold edge below about 0.03 mV.
+- **Hold edge and comparator lead (bit balance, attempt 3).** TRKB leads TRK by 50 to
+  70 ps out of the control block's inv_2 and buf_2, so the NMOS tie from the hold path's
+  middle node to SUM, gated by TRKB, closed while the VH switch was still on and drew
+  its channel charge from VH. The tie is now a 0.42/0.35 LVT PMOS on TRK, which closes
+  after the VH switch has opened, the PMOS halves are at minimum width, and the VH switch
+  and its NMOS dummy are both 0.42/0.15 (a half-size dummy would be under the minimum
+  width). XMF1 and XMF2 are equal at 0.5/2 (a quarter of the gate area on A2), the
+  mirror is 1.4/2, and BELOW drives minimum-width gate devices with a 0.42/0.5
+  regeneration device. ``comp_delay`` reads 22.6, 21.9 and 24.4 ns at tt, ss and ff with
+  no lead. On the extracted core the hold edge moves VX - VH by -0.058 mV instead of
+  -0.127 mV, and ``bit_weights`` reads 6.41 % at tt instead of 35.6 %, so the row is met.
+  ``comp_offset_sigma`` rose from 0.331 to 0.465 mV with the smaller pair. An NMOS-only
+  hold path gave -19 uV on the schematic channel but 25.8 ns at ff, because the block
+  bench's 3 ns edges and the channel's kit drivers split the switch charge differently.
 
 Output stage
 ------------

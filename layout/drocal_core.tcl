@@ -636,16 +636,17 @@ proc integrator {} {
 # carries no switch line, and VH takes its highest track with SUM under it, so that VH
 # meets no other riser. The switches have VH on their drains and come in this order
 # because that left the least difference between the TRK and TRKB coupling into VH
-# (0.1 fF).
+# (0.01 fF). The MID tie on TRK couples 0.5 fF into SUM, which moves VX by +13 uV on
+# the hold edge.
 proc hold {} {
     row [list \
         [dev nfet_01v8 0.42 0.15 1 MID TRK AZ VSS] \
-        [dev pfet_01v8 0.84 0.15 1 MID TRKB AZ VDD] \
-        [dev nfet_01v8 0.42 0.15 1 SUM TRKB MID VSS] \
-        [dev pfet_01v8 2 0.15 1 VH TRKB MID VDD] \
-        [dev nfet_01v8 1 0.15 1 VH TRK MID VSS] \
-        [dev nfet_01v8 0.5 0.15 1 VH TRKB VH VSS] \
-        [dev pfet_01v8 1 0.15 1 VH TRK VH VDD] \
+        [dev pfet_01v8 0.42 0.15 1 MID TRKB AZ VDD] \
+        [dev pfet_01v8_lvt 0.42 0.35 1 SUM TRK MID VDD] \
+        [dev pfet_01v8 0.84 0.15 1 VH TRKB MID VDD] \
+        [dev nfet_01v8 0.42 0.15 1 VH TRK MID VSS] \
+        [dev nfet_01v8 0.42 0.15 1 VH TRKB VH VSS] \
+        [dev pfet_01v8 0.42 0.15 1 VH TRK VH VDD] \
         {*}[repeat 5 [mim 30 30 VH SUM]]] {} {TRK TRKB} {MID AZ VDD} {SUM VH}
 }
 
@@ -659,10 +660,10 @@ proc comparator_decision {} {
     row [list \
         [dev pfet_01v8 0.5 0.5 2 BELOW ABOVE VDD VDD] \
         [dev nfet_01v8 0.5 1 1 BELOW A4N VSS VSS] \
-        [dev pfet_01v8 0.42 1 1 BELOW GATED VDD VDD] \
-        [dev pfet_01v8 0.84 0.15 1 GATED BELOW VDD VDD] \
+        [dev pfet_01v8 0.42 0.5 1 BELOW GATED VDD VDD] \
+        [dev pfet_01v8 0.42 0.15 1 GATED BELOW VDD VDD] \
         [dev pfet_01v8 0.84 0.15 1 GATED EN VDD VDD] \
-        [dev nfet_01v8 0.84 0.15 1 GATED BELOW NAND VSS] \
+        [dev nfet_01v8 0.42 0.15 1 GATED BELOW NAND VSS] \
         [dev nfet_01v8 0.84 0.15 1 NAND EN VSS VSS] \
         [dev pfet_01v8 1.68 0.15 1 STOP GATED VDD VDD] \
         [dev nfet_01v8 0.84 0.15 1 STOP GATED VSS VSS]]
@@ -691,10 +692,10 @@ proc comparator_input {} {
 
 proc comparator_stage4 {} {
     row [list \
-        [dev pfet_01v8_lvt 1 4 1 F1 A2N TF TF] \
-        [dev pfet_01v8_lvt 1.04 4 1 AZ A2P TF TF] \
-        [dev nfet_01v8 1 2 1 F1 F1 VSS VSS] \
-        [dev nfet_01v8 1 2 1 AZ F1 VSS VSS] \
+        [dev pfet_01v8_lvt 0.5 2 1 F1 A2N TF TF] \
+        [dev pfet_01v8_lvt 0.5 2 1 AZ A2P TF TF] \
+        [dev nfet_01v8 1.4 2 1 F1 F1 VSS VSS] \
+        [dev nfet_01v8 1.4 2 1 AZ F1 VSS VSS] \
         [dev pfet_01v8_lvt 8 0.5 1 A4P A2N T4 T4] \
         [dev pfet_01v8_lvt 8 0.5 1 A4N A2P T4 T4] \
         [dev nfet_01v8 2 4 1 A4P A4P VSS VSS] \

@@ -39,17 +39,17 @@ XMX4 A2N A2P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.4
 * Tapped after the two gain stages. During tracking its current (AZ) reaches VH through
 * the hold switch and settles VH where this pair balances, so VH = VX0 - Vos. What is
 * left is its own offset and the output stage's, over the gain to A2.
-* Long input devices at 0.65 uA for a low Gm: the loop crosses over at 3 to 4 MHz on
-* the 7.3 pF hold capacitor with 59 degrees or more. Small mirror devices keep the
-* mirror pole high.
-* XMF2 is 4 % wider than XMF1 on purpose: VH is stored about 0.1 mV below the balance
-* point, so STOP leads the crossing by about that much, which takes back part of the
-* delay of a 14 mV/us ramp (slow-ramp offset +0.08 to +0.10 mV, delay 20 to 21 ns).
-* Every microvolt of lead is a fixed charge on a small code, so it is kept no larger.
-XMF1 F1 A2N TF TF sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF2 AZ A2P TF TF sky130_fd_pr__pfet_01v8_lvt w=1.04 l=4 ad=0.302 as=0.302 pd=2.66 ps=2.66
-XMFL1 F1 F1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFL2 AZ F1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Long input devices at 0.65 uA for a low Gm: the loop crosses over at 3.6 to 4.9 MHz
+* with 67 degrees or more. The two halves are equal, so STOP has no lead. At 0.5/2 the
+* pair keeps the W/L of 1/4 with a quarter of the gate area on A2, 3.6 ns less delay.
+* The mirror sets F1, and F1 against AZ (at VH, near 0.6 V) is a systematic offset of
+* about 0.5 uV/mV. At 1.4/2 F1 is 0.64, 0.62 and 0.57 V at ss, tt and ff, and the stored
+* level is 22 uV low at ss and 23 uV high at ff. At 2/2 it was right at tt and 38 uV high
+* at ff, which added 2.7 ns to the delay there.
+XMF1 F1 A2N TF TF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMF2 AZ A2P TF TF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMFL1 F1 F1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XMFL2 AZ F1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=2 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * OUTPUT STAGE
 * Its offset is not stored and counts over the gain ahead: long loads for matching
@@ -76,14 +76,15 @@ XMQN BELOW A4N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.
 
 * REGENERATION
 * Once STOP starts to rise, BELOW is pulled up, so a slow ramp still gives a sharp edge.
-* EN low turns it off.
-XMRG BELOW GATED VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* EN low turns it off. Half a micron long, and BELOW drives minimum-width gate devices,
+* which takes 0.75 ns off the delay at ff.
+XMRG BELOW GATED VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ENABLE GATE
 * The EN device is in series with BELOW's, so no current flows while BELOW rests mid-rail
-XMGP1 GATED BELOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMGP1 GATED BELOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMGP2 GATED EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMGN1 GATED BELOW NAND VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMGN1 GATED BELOW NAND VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMGN2 NAND EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * OUTPUT INVERTER

@@ -60,9 +60,9 @@ their schematics, and say so in the column "From". The corners are tt (1.8 V, 5 
 
 | Row | Limit | Result | Where | From |
 |---|---|---|---|---|
-| Imbalance, 1 mA for 20 us, typical | at most 1 % | 0.563 % | tt | extracted core, pulse_fs_20us |
+| Imbalance, 1 mA for 20 us, typical | at most 1 % | 0.610 % | tt | extracted core, pulse_fs_20us |
 | Imbalance, full scale for 20 us | at most 2.5 % | 0.830 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
-| Imbalance, worst of 20 mismatch samples | at most 4 % | 1.065 % (mean +0.51 %, sigma 0.33 %) | tt | extracted core, pulse_fs_20us |
+| Imbalance, worst of 20 mismatch samples | at most 4 % | 1.169 % (mean +0.62 %, sigma 0.30 %) | tt | extracted core, pulse_fs_20us |
 | Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.226 pp | tt, worst of 8 phases with 25 ns steps (0.5) | extracted core, ripple |
 | Main function, full scale for 50 us, typical | at most 1 % | 0.231 % | tt | extracted core, pulse_fs_50us |
 | Main function, full scale for 50 us | at most 2.5 % | 0.397 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_50us |
@@ -71,7 +71,7 @@ their schematics, and say so in the column "From". The corners are tt (1.8 V, 5 
 | Droop, stretch | at most 1 % | 1.264 %, not met | ss | schematic, droop |
 | Integrator phase margin | at least 55 deg | 75.9 deg | worst of tt, ss, ff (tt) | schematic, integrator_pm |
 | Bias start-up, 1 us and 100 us ramps | started | started | tt, ss, ff | schematic, bias_startup |
-| VDD quiescent current | at most 80 uA | 54.6 uA | tt | extracted core, idle |
+| VDD quiescent current | at most 80 uA | 54.7 uA | tt | extracted core, idle |
 | VHV quiescent current | none | 334 uA | tt | extracted core, idle |
 | Model against transistors | at most 0.5 pp | not built | | |
 | Sequencer bench, reset test, flow | | not built | | |
@@ -88,21 +88,21 @@ The project's own rows check the design review's findings:
 | Full-scale current, smaller and larger of sink and source | 0.85 to 1.17 mA | 0.886 to 1.153 mA | tt, ss, ff, each at 0 and 70 C | extracted core, bias_dc |
 | VX peak, 50 us full scale | at most 1.51 V | 1.345 V | ff | extracted core, pulse_fs_50us |
 | Charge in the last microsecond of the window | at most 2 pC | 0.038 pC | ff | extracted core, pulse_fs_20us |
-| Comparator delay, 14 mV/us ramp | at most 25 ns | 20.4 ns | tt | schematic, comp_delay |
-| Comparator systematic offset | within 0.3 mV | +0.106 mV | ss | schematic, comp_delay |
-| Comparator offset after storage, mismatch sigma | at most 0.5 mV | 0.331 mV | tt, 20 samples | schematic, comp_offset |
-| Storage loop settling, phase margin | within 0.05 mV, at least 55 deg | 0.0003 mV, 60.0 deg | ss, tt | schematic, comp_offset, comp_loop |
+| Comparator delay, 14 mV/us ramp | at most 25 ns | 24.4 ns | worst of tt, ss, ff (ff) | schematic, comp_delay |
+| Comparator systematic offset | within 0.3 mV | -0.030 mV | worst of tt, ss, ff (ff) | schematic, comp_delay |
+| Comparator offset after storage, mismatch sigma | at most 0.5 mV | 0.465 mV | tt, 20 samples | schematic, comp_offset |
+| Storage loop settling, phase margin | within 0.05 mV, at least 55 deg | 0.0007 mV, 67.6 deg | ss, tt | schematic, comp_offset, comp_loop |
 | Integrator reset | at most 0.5 us | 0.32 us | ss | schematic, th_pedestal |
 | VH - SUM drift, block bench | within 0.1 mV | 0.018 mV | ff | schematic, th_pedestal |
-| VH - SUM drift, 20 us pulse | within 0.1 mV | -0.083 mV | ff (-0.069 mV at tt) | extracted core, pulse_fs_20us |
+| VH - SUM drift, 20 us pulse | within 0.1 mV | -0.083 mV | ff (-0.065 mV at tt) | extracted core, pulse_fs_20us |
 | Integrator, hold and comparator current | at most 40 uA | 38.5 uA | ff | schematic, th_pedestal |
-| Hold pedestal, hold droop over 110 us | within 0.3 mV | -0.064 mV, 0.030 mV | ff | schematic, th_pedestal |
+| Hold pedestal, hold droop over 110 us | within 0.3 mV | -0.020 mV, 0.029 mV | ff | schematic, th_pedestal |
 | STOP to level-shifted source switch | at most 15 ns | 1.64 ns | ss | schematic, ctl_stop |
 | Electrode current, VDD absent and VDD ramp | at most 1 uA | 0.996 uA | tt, VDD first | extracted core, supply_seq |
 | Electrode current while VHV ramps | at most 10 uA | 5.28 uA | tt, VHV first | extracted core, supply_seq |
 | Highest 1.8 V net during the ramps | at most 1.95 V | 1.80 V | tt, both orders | extracted core, supply_seq |
 | Second of two consecutive pulses | at most 2.5 % | 0.597 % | tt | extracted core, two_pulse |
-| Each bit alone, worst imbalance | at most 10 % | 35.6 %, not met (bit 0) | tt | extracted core, bit_weights |
+| Each bit alone, worst imbalance | at most 10 % | 6.41 % (bit 0) | tt | extracted core, bit_weights |
 | Each bit alone, main current against its weight | within 5 % | 0.82 % | tt | extracted core, bit_weights |
 
 The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error,
@@ -110,19 +110,17 @@ and matches its schematic in LVS, in signoff/drocal_core.toml, which also catche
 planted layout fault (a sink ladder stage's gate moved from vbn to vcn).
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their
-figures and reasons. The worst of them is a fixed error of about 0.25 mV at the
-comparator (the hold edge and the comparator's deliberate lead), which is 25 pC on a
-bit-0 pulse of 4 us and leaves bit 0 alone 35.6 % out. A code-2 pulse of 20 us was 3.7 %
-out at tt on the extracted core with the 7.3 pF hold capacitor of the step before the
-last (a run outside CI, not repeated). The imbalance figures move by up to
-0.037 pp between runs whose extracted netlists list the same capacitors in another
-order, because the stop lands on one of two time steps 7.4 ns apart (the ripple row read
-0.209 pp in the clean-clone run before this one). The notes in doc/ hold the
+figures and reasons. A bit-0 pulse of 4 us is the most sensitive to fixed error at the
+comparator, since 10 % of it is 0.072 mV at VX. On the extracted core the hold edge
+moves VX - VH by -0.058 mV, and bit 0 alone is 6.4 % short at tt. The imbalance figures
+move by up to 0.037 pp between runs whose extracted netlists list the same capacitors in
+another order, because the stop lands on one of two time steps 7.4 ns apart (the ripple
+row read 0.209 pp in the clean-clone run before this one). The notes in doc/ hold the
 Architecture notes, the Design review with its coverage, the Design failures, and the
 Crossings. The channel needs 8 us after power-up before its first START, while the
 comparator's storage loop pulls VH from its start-up level (5.8 us at tt from a free
-VH). The channel benches therefore preset VH at the operating point and start the
-pulse at 4.2 us.
+VH). The channel benches therefore preset VH at the operating point and start the pulse
+at 4.2 us.
 
 ## Commands
 

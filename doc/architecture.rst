@@ -54,6 +54,17 @@ vcn_main follower four times the first size recovers the line fast enough at ss.
 VDD absent the sink cascode gates are held at VSS by a thick-oxide pull-down from NOVDD,
 the VHV-domain signal of drocal_ctl, so ELEC's rise cannot lift them.
 
+Compliance
+----------
+
+We take a leg's compliance point as the headroom at which its static current has
+fallen 1 % below its value at 1 V of headroom. ``droop`` finds it on the extracted
+core from a 20 mV/us ramp of ELEC with the leg on, and prints the margin of the 50 us
+full-scale pulse's closest approach to each rail over it. The least margin comes at ff
+with VHV at 4.5 V, where full scale is 1.153 mA, the electrode ends 0.431 V from VSS
+and the sink loses 1 % at 0.321 V, so 110 mV remain (``compliance_margin``, at least
+100 mV). The source's point is 0.281 V there.
+
 Source replica
 --------------
 

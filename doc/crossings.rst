@@ -173,3 +173,45 @@ crossing. The misses stand in ``signoff/pending``:
 In the first run, before these changes, the drift was -0.103 mV (slow_cold) and
 -0.127 mV (fast_high_rc) read on the stop latch's edge, and the overshoot 6.45 % at
 fast_hot_low.
+
+After ``droop`` moved to the drawn core, it was run once more at the two crossings with
+VHV at 4.5 V and low-resistance passives (``signoff sim crossings/drocal_crossings.toml
+droop --corner fast_hot_low,slow_low_rc``, extracted core, 10.8 CPU-minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - fast_hot_low
+     - slow_low_rc
+   * - Full scale at 2 us, sink (mA)
+     - 0.85 to 1.17
+     - 1.131
+     - **1.185**
+   * - Droop (%)
+     - at most 2
+     - 0.43
+     - 0.28
+   * - Turn-on overshoot (%)
+     - at most 5
+     - 2.69
+     - **10.82**
+   * - ELEC to the nearer rail (V)
+     -
+     - 0.462
+     - 0.373
+   * - Compliance point, sink and source (V)
+     -
+     - 0.320, 0.279
+     - 0.276, 0.245
+   * - Compliance margin (V)
+     - at least 0.1
+     - 0.143
+     - **0.099**
+
+The fast, hot, low-supply crossing keeps 143 mV of compliance margin. At the slow
+crossing with low-resistance passives the margin is 1 mV short, because full scale is
+above its own bound there, and the sink's overshoot is 10.8 % on the drawn core against
+8.68 % on the schematic. Both stand in ``signoff/pending``.
+

@@ -344,7 +344,13 @@ Open
   hold opens. The drawn core couples TRKB into SUM with 11 fF, which is about 0.27 mV on
   the hold edge, and the rest is not traced. SUM must be shielded from the switch lines
   in the layout. Attempt 2 (see Offset storage and the drawn core) did that and brought
-  bit 0 alone to 35.6 % at tt and a code-2 pulse to -3.7 %; the row stays open.
+  bit 0 alone to 35.6 % at tt and a code-2 pulse to -3.7 %, and attempt 3 (the hold
+  tie on TRK and a comparator without lead) brought bit 0 alone to 6.41 %, so the row
+  is met. ``make lowcode`` after attempt 3 gave -0.33 % without mismatch, and over 20
+  samples a mean of +1.28 %, a sigma of 7.54 % and a worst of 18.4 %. At code 2 and
+  20 us, 1 mV at the comparator is 13.8 % of the charge, so the comparator's 0.465 mV
+  sigma alone gives about 6.4 %. The specification's mismatch row is taken at full
+  scale, and a code-2 pulse has no row of its own.
 - **VH - SUM drift on the extracted core.** -0.199 mV at ff on the 20 us pulse and
   -0.127 mV on the 50 us pulse at ff with high-resistance passives, against 0.1 mV,
   read on the stop latch's edge. Read before the trip, the first drawn core gave -0.171

@@ -55,21 +55,22 @@ The figures below come from one run of `.ci/run` on a clean clone of this tree (
 "CI run"), where `signoff run signoff/drocal.toml` simulated every channel bench with the
 merged extraction of the drawn core (drocal_core) and the schematics of drocal_bias and
 drocal_ctl. Block benches of the output stage, integrator, hold and comparator simulate
-their schematics, and say so in the column "From". The corners are tt (1.8 V, 5 V,
+their schematics, and say so in the column "From". `droop` and `integrator_pm` drive the
+extracted core directly. The corners are tt (1.8 V, 5 V,
 27 C), ss (1.71 V, 4.5 V, 0 C, high R and C) and ff (1.89 V, 5.5 V, 70 C, low R and C).
 
 | Row | Limit | Result | Where | From |
 |---|---|---|---|---|
 | Imbalance, 1 mA for 20 us, typical | at most 1 % | 0.610 % | tt | extracted core, pulse_fs_20us |
-| Imbalance, full scale for 20 us | at most 2.5 % | 0.830 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
+| Imbalance, full scale for 20 us | at most 2.5 % | 0.928 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
 | Imbalance, worst of 20 mismatch samples | at most 4 % | 1.169 % (mean +0.62 %, sigma 0.30 %) | tt | extracted core, pulse_fs_20us |
-| Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.226 pp | tt, worst of 8 phases with 25 ns steps (0.5) | extracted core, ripple |
-| Main function, full scale for 50 us, typical | at most 1 % | 0.231 % | tt | extracted core, pulse_fs_50us |
-| Main function, full scale for 50 us | at most 2.5 % | 0.397 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_50us |
-| Imbalance at every corner, stretch | at most 1 % | 0.830 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
-| Droop, full scale over 50 us | at most 2 % | 1.264 % | worst of tt, ss, ff (ss) | schematic, droop |
-| Droop, stretch | at most 1 % | 1.264 %, not met | ss | schematic, droop |
-| Integrator phase margin | at least 55 deg | 75.9 deg | worst of tt, ss, ff (tt) | schematic, integrator_pm |
+| Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.215 pp | tt, worst of 8 phases with 25 ns steps (0.0) | extracted core, ripple |
+| Main function, full scale for 50 us, typical | at most 1 % | 0.237 % | tt | extracted core, pulse_fs_50us |
+| Main function, full scale for 50 us | at most 2.5 % | 0.450 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_50us |
+| Imbalance at every corner, stretch | at most 1 % | 0.928 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
+| Droop, full scale over 50 us | at most 2 % | 1.224 % | worst of tt, ss, ff (ss) | extracted core, droop |
+| Droop, stretch | at most 1 % | 1.224 %, not met | ss | extracted core, droop |
+| Integrator phase margin | at least 55 deg | 78.1 deg | worst of tt, ss, ff (tt) | extracted core, integrator_pm |
 | Bias start-up, 1 us and 100 us ramps | started | started | tt, ss, ff | schematic, bias_startup |
 | VDD quiescent current | at most 80 uA | 54.7 uA | tt | extracted core, idle |
 | VHV quiescent current | none | 334 uA | tt | extracted core, idle |
@@ -83,7 +84,8 @@ The project's own rows check the design review's findings:
 | kp/kn - 1, SUM at VREF, 0.85, 1.00 and 1.17 mA | within 0.15 % | -0.122 % to +0.110 % | tt, ss, ff, each at 0 and 70 C | schematic, copy_ratio |
 | kp/kn - 1, mismatch sigma | at most 0.4 % | 0.259 % | tt, 20 samples | schematic, copy_mismatch |
 | kp/kn - 1 of the drawn core alone | within 0.15 % | -0.110 % to +0.056 % | tt, ss, ff, each at 0 and 70 C | extracted core, core_copy_ratio (signoff/drocal_core.toml) |
-| Turn-on overshoot | at most 5 % | 3.40 % | worst of tt, ss, ff (ss) | schematic, droop |
+| Turn-on overshoot | at most 5 % | 5.57 %, not met | worst of tt, ss, ff (ss) | extracted core, droop |
+| Compliance margin, VHV at 4.5 V | at least 0.1 V | 0.110 V | worst of tt, ss, ff (ff) | extracted core, droop |
 | Charge into SUM, worst steering edge | at most 5 fC | 4.28 fC | ff | schematic, edge_charge |
 | Full-scale current, smaller and larger of sink and source | 0.85 to 1.17 mA | 0.886 to 1.153 mA | tt, ss, ff, each at 0 and 70 C | extracted core, bias_dc |
 | VX peak, 50 us full scale | at most 1.51 V | 1.345 V | ff | extracted core, pulse_fs_50us |
@@ -93,15 +95,15 @@ The project's own rows check the design review's findings:
 | Comparator offset after storage, mismatch sigma | at most 0.5 mV | 0.465 mV | tt, 20 samples | schematic, comp_offset |
 | Storage loop settling, phase margin | within 0.05 mV, at least 55 deg | 0.0007 mV, 67.6 deg | ss, tt | schematic, comp_offset, comp_loop |
 | Integrator reset | at most 0.5 us | 0.32 us | ss | schematic, th_pedestal |
-| VH - SUM drift, block bench | within 0.1 mV | 0.018 mV | ff | schematic, th_pedestal |
-| VH - SUM drift, 20 us pulse | within 0.1 mV | -0.083 mV | ff (-0.065 mV at tt) | extracted core, pulse_fs_20us |
+| VH - SUM drift, block bench | within 0.1 mV | 0.022 mV | ff | schematic, th_pedestal |
+| VH - SUM drift, 20 us pulse | within 0.1 mV | -0.079 mV | ff (-0.065 mV at tt) | extracted core, pulse_fs_20us |
 | Integrator, hold and comparator current | at most 40 uA | 38.5 uA | ff | schematic, th_pedestal |
 | Hold pedestal, hold droop over 110 us | within 0.3 mV | -0.020 mV, 0.029 mV | ff | schematic, th_pedestal |
 | STOP to level-shifted source switch | at most 15 ns | 1.64 ns | ss | schematic, ctl_stop |
 | Electrode current, VDD absent and VDD ramp | at most 1 uA | 0.996 uA | tt, VDD first | extracted core, supply_seq |
 | Electrode current while VHV ramps | at most 10 uA | 5.28 uA | tt, VHV first | extracted core, supply_seq |
 | Highest 1.8 V net during the ramps | at most 1.95 V | 1.80 V | tt, both orders | extracted core, supply_seq |
-| Second of two consecutive pulses | at most 2.5 % | 0.597 % | tt | extracted core, two_pulse |
+| Second of two consecutive pulses | at most 2.5 % | 0.617 % | tt | extracted core, two_pulse |
 | Each bit alone, worst imbalance | at most 10 % | 6.41 % (bit 0) | tt | extracted core, bit_weights |
 | Each bit alone, main current against its weight | within 5 % | 0.82 % | tt | extracted core, bit_weights |
 
@@ -110,13 +112,20 @@ and matches its schematic in LVS, in signoff/drocal_core.toml, which also catche
 planted layout fault (a sink ladder stage's gate moved from vbn to vcn).
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their
-figures and reasons. A bit-0 pulse of 4 us is the most sensitive to fixed error at the
+figures and reasons. The turn-on overshoot reads 5.57 % at ss on the extracted core,
+against 3.40 % on the schematic, and is not met. Full scale reaches 1.184 mA at the ss
+crossing with low-resistance passives, and the overshoot 10.8 % there (see the Crossings
+notes). A bit-0 pulse of 4 us is the most sensitive to fixed error at the
 comparator, since 10 % of it is 0.072 mV at VX. On the extracted core the hold edge
-moves VX - VH by -0.058 mV, and bit 0 alone is 6.4 % short at tt. The imbalance figures
-move by up to 0.037 pp between runs whose extracted netlists list the same capacitors in
-another order, because the stop lands on one of two time steps 7.4 ns apart (the ripple
-row read 0.209 pp in the clean-clone run before this one). The notes in doc/ hold the
-Architecture notes, the Design review with its coverage, the Design failures, and the
+moves VX - VH by -0.058 mV, and bit 0 alone is 6.4 % short at tt. A code-2 pulse of
+20 us read -0.33 % at tt and, over 20 mismatch samples run once by `make lowcode`, a
+sigma of 7.5 % and a worst of 18.4 %, because 1 mV at the comparator is 13.8 % of its
+charge.
+
+The imbalance figures move by up to 0.037 pp between runs whose extracted netlists list
+the same capacitors in another order, because the stop lands on one of two time steps
+7.4 ns apart (the ripple row read 0.226 and 0.187 pp in the two clean-clone runs before
+this one). The notes in doc/ hold the Architecture notes, the Design review with its coverage, the Design failures, and the
 Crossings. The channel needs 8 us after power-up before its first START, while the
 comparator's storage loop pulls VH from its start-up level (5.8 us at tt from a free
 VH). The channel benches therefore preset VH at the operating point and start the pulse

@@ -234,5 +234,6 @@ Quiescent current, idle with the clock running:
 The first clean-clone runs of ``.ci/run`` with the drawn core took 210 and 243
 CPU-minutes. The copy ratio's mismatch samples then moved to ``copy_mismatch`` (5 s a
 sample instead of 60 s), and the channel benches start 4 us sooner from a preset VH.
-The last clean-clone run took 35 min on 8 cores and 121 CPU-minutes (user plus sys,
-measured with ``time``), within the 200 CPU-minute budget.
+With ``droop`` and ``integrator_pm`` on the drawn core, the last clean-clone run took
+47 min on 8 cores and 185 CPU-minutes (user plus sys, measured with ``time``), within
+the 200 CPU-minute budget but with little room for the model and the sequencer flow.

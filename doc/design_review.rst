@@ -309,8 +309,9 @@ corner. Each repair and what covers it:
      - Pin buffers removed from the channel, a coarser time-step cap in ``ctl_stop``.
        The drawn core's DRC and the later pulse start added back, and the first clean
        run took 210 CPU-minutes. The copy ratio's mismatch samples then moved to a light
-       bench and the channel benches start from a preset VH 4 us sooner. The last
-       clean-clone run took 121 CPU-minutes.
+       bench and the channel benches start from a preset VH 4 us sooner (121
+       CPU-minutes). With droop and the phase margin on the drawn core the last
+       clean-clone run took 185 CPU-minutes.
      - CI time in the README
 
 Review of offset storage and the wider source copy

@@ -64,7 +64,7 @@ extracted core directly. The corners are tt (1.8 V, 5 V,
 | Imbalance, 1 mA for 20 us, typical | at most 1 % | 0.610 % | tt | extracted core, pulse_fs_20us |
 | Imbalance, full scale for 20 us | at most 2.5 % | 0.928 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
 | Imbalance, worst of 20 mismatch samples | at most 4 % | 1.169 % (mean +0.62 %, sigma 0.30 %) | tt | extracted core, pulse_fs_20us |
-| Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.215 pp | tt, worst of 8 phases with 25 ns steps (0.0) | extracted core, ripple |
+| Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.242 pp | tt, worst of 8 phases with 25 ns steps (0.375) | extracted core, ripple |
 | Main function, full scale for 50 us, typical | at most 1 % | 0.237 % | tt | extracted core, pulse_fs_50us |
 | Main function, full scale for 50 us | at most 2.5 % | 0.450 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_50us |
 | Imbalance at every corner, stretch | at most 1 % | 0.928 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
@@ -104,7 +104,7 @@ The project's own rows check the design review's findings:
 | Electrode current while VHV ramps | at most 10 uA | 5.28 uA | tt, VHV first | extracted core, supply_seq |
 | Highest 1.8 V net during the ramps | at most 1.95 V | 1.80 V | tt, both orders | extracted core, supply_seq |
 | Second of two consecutive pulses | at most 2.5 % | 0.617 % | tt | extracted core, two_pulse |
-| Each bit alone, worst imbalance | at most 10 % | 6.41 % (bit 0) | tt | extracted core, bit_weights |
+| Each bit alone, worst imbalance | at most 10 % | 6.29 % (bit 0) | tt | extracted core, bit_weights |
 | Each bit alone, main current against its weight | within 5 % | 0.82 % | tt | extracted core, bit_weights |
 
 The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error,
@@ -117,15 +117,15 @@ against 3.40 % on the schematic, and is not met. Full scale reaches 1.184 mA at 
 crossing with low-resistance passives, and the overshoot 10.8 % there (see the Crossings
 notes). A bit-0 pulse of 4 us is the most sensitive to fixed error at the
 comparator, since 10 % of it is 0.072 mV at VX. On the extracted core the hold edge
-moves VX - VH by -0.058 mV, and bit 0 alone is 6.4 % short at tt. A code-2 pulse of
+moves VX - VH by -0.058 mV, and bit 0 alone is 6.3 % short at tt. A code-2 pulse of
 20 us read -0.33 % at tt and, over 20 mismatch samples run once by `make lowcode`, a
 sigma of 7.5 % and a worst of 18.4 %, because 1 mV at the comparator is 13.8 % of its
 charge.
 
 The imbalance figures move by up to 0.037 pp between runs whose extracted netlists list
 the same capacitors in another order, because the stop lands on one of two time steps
-7.4 ns apart (the ripple row read 0.226 and 0.187 pp in the two clean-clone runs before
-this one). The notes in doc/ hold the Architecture notes, the Design review with its coverage, the Design failures, and the
+7.4 ns apart (the ripple row read 0.215, 0.187 and 0.226 pp in the three clean-clone runs
+before this one, and bit 0 alone 6.41 %). The notes in doc/ hold the Architecture notes, the Design review with its coverage, the Design failures, and the
 Crossings. The channel needs 8 us after power-up before its first START, while the
 comparator's storage loop pulls VH from its start-up level (5.8 us at tt from a free
 VH). The channel benches therefore preset VH at the operating point and start the pulse
@@ -158,12 +158,15 @@ signoff/pending, which lists every figure not yet met and every part not yet bui
 
 ## Run time
 
-`.ci/run` on a clean clone of this tree took 35 min on 8 cores and 121 CPU-minutes (user
-plus sys, measured with `time`), against the budget of 200 CPU-minutes. It ended SIGNOFF
-OPEN on the channel, with every miss on signoff/pending, and SIGNOFF PASS on the drawn
-core. The largest parts are the ripple bench (48 pulses), the 20 mismatch samples of
-`pulse_fs_20us`, and the core's DRC in Magic and KLayout (16 min of wall time). A 20 us
-full-scale pulse on the extracted core takes about 60 s on one thread, and `signoff sim`
-spends about 4 minutes before the first run checking the merged extraction against the
-schematic. The clean-clone run before it, on the same circuit, took 42 min and 155
-CPU-minutes with other runs on the machine.
+`.ci/run` on a clean clone of this tree took 47 min on 8 cores and 185 CPU-minutes (user
+plus sys, measured with `time`, with nothing else on the machine), against the budget of
+200 CPU-minutes. It ended SIGNOFF OPEN on the channel, with every miss on
+signoff/pending, and SIGNOFF PASS on the drawn core. The largest parts are the ripple
+bench (48 pulses), the 20 mismatch samples of `pulse_fs_20us`, `droop` (four cores a
+run, six runs with the compliance row at 4.5 V), and the core's DRC in Magic and KLayout
+(17 min of wall time). A 20 us full-scale pulse on the extracted core takes about 60 s
+on one thread, and `signoff sim` spends about 4 minutes before the first run checking the
+merged extraction against the schematic. The clean-clone run before it, on the same
+circuit, took 59 min and 231 CPU-minutes with other runs on the machine, so the figure
+is only good on a quiet machine. The run before the droop and phase-margin benches moved
+to the drawn core took 121 CPU-minutes.

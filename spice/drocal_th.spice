@@ -7,14 +7,15 @@
 * The tie is a PMOS on TRK, so it closes at the end of TRK's fall, after the VH switch
 * has opened. TRKB leads TRK by 50 to 70 ps from the control block's drivers, and an
 * NMOS tie on TRKB closed first and drew its channel charge from VH (VX - VH -33 uV).
-* The PMOS halves are needed only for a VH above 1.1 V at power-up. They are at minimum
-* width because any TRKB charge that reaches MID before TRK falls ends on VH.
+* The PMOS halves are needed only for a VH above 1.1 V at power-up. XMAP is at minimum
+* width and XMSP at twice it, because any TRKB charge that reaches MID before TRK falls
+* ends on VH.
 XMAN AZ TRK MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMAP AZ TRKB MID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMTP MID TRK SUM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HOLD SWITCH
-* Minimum width: the share of the NMOS channel charge that lands on VH goes from half
+* NMOS at minimum width: the share of its channel charge that lands on VH goes from half
 * (fast edges) to nearly all (the 3 ns edges of the block benches), and that spread
 * scales with the width
 XMSN MID TRK VH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -3,7 +3,8 @@
 vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+5n} {vdd} {t_start+1u} {vdd} {t_start+1.005u} 0
 + {t_start2} 0 {t_start2+5n} {vdd} {t_start2+1u} {vdd} {t_start2+1.005u} 0)
 rstart start_src start 1k
-vabort abort_src 0 0
+.param t_abort=1
+vabort abort_src 0 pwl(0 0 {t_abort} 0 {t_abort+5n} {vdd} {t_abort+1u} {vdd} {t_abort+1.005u} 0)
 rabort abort_src abort 1k
 vcode0 code0_src 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 rcode0 code0_src code0 1k

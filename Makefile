@@ -5,7 +5,7 @@ CORNER ?= tt
 RTL := rtl/drocal_seq.sv rtl/drocal_seq_cosim.sv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl pulse test signoff sim clean layout extract crossings lowcode
+.PHONY: all rtl pulse test signoff sim clean layout extract crossings lowcode sweep plots
 
 all: rtl
 
@@ -38,7 +38,7 @@ extract:
 		build/extracted/drocal_core_merged.spice
 
 # Runs kept out of CI, recorded in doc/crossings.rst
-CROSSING_BENCHES := bias_dc bias_startup copy_ratio droop edge_charge integrator_pm th_pedestal \
+CROSSING_BENCHES := bias_dc bias_startup copy_ratio droop compliance edge_charge integrator_pm th_pedestal \
 	comp_delay comp_offset ctl_stop pulse_fs_50us
 crossings: rtl layout extract
 	signoff sim crossings/drocal_crossings.toml $(CROSSING_BENCHES) \
@@ -46,6 +46,20 @@ crossings: rtl layout extract
 
 lowcode: rtl layout extract
 	signoff sim $(CONFIG) pulse_fs_20us --corner tt --samples 20 --at code=2 --out build/lowcode
+
+# Model over every code and width, from a fresh model bench run at tt
+sweep: rtl layout extract
+	signoff sim $(CONFIG) model --corner tt --out build/sweep
+	python3 model/sweep.py build/sweep/spec/model/tt/command.log --out doc/model_sweep.csv
+
+# Datasheet plots: a fresh pulse at tt, the model sweep, the layout, and the mismatch
+# samples of a sign-off run given as SAMPLES=build/signoff/drocal/spec/pulse_fs_20us
+plots: rtl layout extract
+	signoff sim $(CONFIG) pulse_fs_20us --corner tt --out build/plots
+	python3 doc/plots.py pulse build/plots/spec/pulse_fs_20us/tt
+	python3 doc/plots.py sweep doc/model_sweep.csv
+	$(PYTHON_EXE) layout/snapshot.py build/layout/drocal_core.gds doc/drocal_core.png
+	python3 doc/plots.py mismatch $(SAMPLES)
 
 test: rtl
 	python3 -m pytest -q tests

@@ -5,7 +5,7 @@ CORNER ?= tt
 RTL := rtl/drocal_seq.sv rtl/drocal_seq_cosim.sv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl pulse test signoff sim clean layout extract crossings lowcode sweep plots
+.PHONY: all rtl pulse test signoff sim clean layout extract crossings lowcode sweep plots flow
 
 all: rtl
 
@@ -46,6 +46,10 @@ crossings: rtl layout extract
 
 lowcode: rtl layout extract
 	signoff sim $(CONFIG) pulse_fs_20us --corner tt --samples 20 --at code=2 --out build/lowcode
+
+# Stock OpenROAD flow on the sequencer
+flow:
+	python3 benches/sequencer_flow.py build/flow
 
 # Model over every code and width, from a fresh model bench run at tt
 sweep: rtl layout extract

@@ -69,7 +69,7 @@ def sweeps(sweep_csv, code_png, width_png):
     rows = [row for row in csv.DictReader(line for line in open(sweep_csv) if not line.startswith("#"))]
     if not rows:
         sys.exit(f"{sweep_csv} holds no rows")
-    points = {(int(row["code"]), float(row["cw_us"])): float(row["model_signed_pct"]) for row in rows}
+    points = {(int(row["code"]), float(row["cw_us"])): float(row["signed_pct"]) for row in rows}
 
     figure, axes = small_figure()
     for width in (5, 10, 20, 50):

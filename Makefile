@@ -59,7 +59,7 @@ sweep: rtl layout extract
 # Datasheet plots: a fresh pulse at tt, the model sweep, the layout, and the mismatch
 # samples of a sign-off run given as SAMPLES=build/signoff/drocal/spec/pulse_fs_20us
 plots: rtl layout extract
-	signoff sim $(CONFIG) pulse_fs_20us --corner tt --out build/plots
+	signoff sim $(CONFIG) pulse_fs_20us --corner tt --samples 0 --out build/plots
 	python3 doc/plots.py pulse build/plots/spec/pulse_fs_20us/tt
 	python3 doc/plots.py sweep doc/model_sweep.csv
 	$(PYTHON_EXE) layout/snapshot.py build/layout/drocal_core.gds doc/drocal_core.png

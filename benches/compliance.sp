@@ -144,6 +144,8 @@ let margin_sink_v = compliance_sink_v-hc_sink_v
 let margin_src_v = compliance_src_v-hc_src_v
 let compliance_margin_v = min(margin_sink_v,margin_src_v)
 
+echo "compliance_point_sink_v = $&hc_sink_v"
+echo "compliance_point_src_v = $&hc_src_v"
 echo "margin_sink_v = $&margin_sink_v"
 echo "margin_src_v = $&margin_src_v"
 echo "compliance_margin_v = $&compliance_margin_v"

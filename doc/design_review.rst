@@ -56,14 +56,15 @@ First review
      - serious
      - Replica ladders always conduct and are steered above their cascode between SUM
        and a dump node near VREF, on the same edge as the main cascode switch.
-     - ``edge_charge`` (``edge_charge_fc``). The model's edge term is not built yet.
+     - ``edge_charge`` (``edge_charge_fc``), and the edge term of ``model`` at every
+       corner
    * - 6
      - Finite OTA Gm leaves C Ia/Gm at the trip when VH is referred to VSS, 0.9 to
        1.8 % at 20 us.
      - serious
      - The hold capacitor is returned to SUM, so the comparator sees the integrating
        capacitor's own voltage. Only SUM's own capacitance is left.
-     - ``pulse_fs_20us`` at tt. The model's Gm term is not built yet.
+     - ``pulse_fs_20us`` at tt, and the SUM-charge term of ``model`` at every corner
    * - 7
      - A short unit and a 25-unit string differ in velocity saturation, so kp/kn - 1 is
        near 0.8 % at 2.2 um.
@@ -77,14 +78,15 @@ First review
      - serious
      - ABORT ends the cathodic phase and still balances. RST_N is the power-on reset,
        and the datasheet says that it abandons a pulse.
-     - Sequencer bench case (not built yet). The channel run with ABORT is not built yet.
+     - ``sequencer_sim`` (ABORT in each phase), and ``abort_balance``, a full-scale
+       channel run aborted after 10 of its 20 cathodic clocks, at every corner
    * - 9
      - CODE is live during the pulse. Written in the gap or the anodic phase, it leaves
        most of the charge.
      - serious
      - CODE is registered at START and held until idle.
-     - ``bit_weights`` changes CODE at every pulse boundary. Sequencer bench case (not
-       built yet).
+     - ``bit_weights`` changes CODE at every pulse boundary, and ``sequencer_sim``
+       writes CODE in every phase
    * - 10
      - The device sinking IREF_P and the source cascode bias sit up to 4.5 V, and would
        be 1.8 V devices in a 1.8 V bias block.
@@ -105,7 +107,7 @@ First review
      - minor
      - Code 0 or CW 0 skips the pulse and reports AW = 0. The stop latch is cleared
        while ANOD is low and armed by its rising edge.
-     - Sequencer bench case (not built yet)
+     - ``sequencer_sim``
    * - 13
      - In idle VX equals VH, so STOP can rest at mid-rail and the next gate draws
        crowbar current.
@@ -116,13 +118,15 @@ First review
      - CODE x CW can exceed what the integrator holds, and TMO below CW cuts the anodic
        phase short.
      - minor
-     - Pulses over 63 x 50 LSB-us are refused and flagged, and the timeout is CW + TMO.
-     - Sequencer bench case (not built yet)
+     - Pulses over 63 x 50 LSB-us are refused and flagged. The anodic phase ends at
+       the latest W + min(TMO, floor(W/4) + 2) clocks after it starts, where W is the
+       cathodic width delivered.
+     - ``sequencer_sim``
    * - 15
      - STOP within the synchronizer delay of the timeout is reported as a timeout.
      - minor
      - The sequencer reads the stop latch state, not STOP.
-     - Sequencer bench case (not built yet)
+     - ``sequencer_sim``
 
 Second review
 -------------
@@ -163,13 +167,14 @@ Second review
      - serious
      - Estimated loads and couplings stay on the nets between blocks in the channel
        netlist. The core is to be drawn and extracted as one cell.
-     - Wire estimates in the channel netlist. The drawn core is not built yet.
+     - drocal_core, drawn and extracted as one cell, whose merged extraction every
+       channel bench simulates
    * - 5
      - Subtracting imbalance magnitudes hides a change of sign.
      - minor
      - The ripple shift and the model error are computed from signed (Qa - Qc) / Qc.
-     - ``tests/cases/ripple_known.sp`` (a +0.3 % to -0.3 % change reads 0.6 pp). The
-       model is not built yet.
+     - ``tests/cases/ripple_known.sp`` (a +0.3 % to -0.3 % change reads 0.6 pp), and
+       ``model``, whose error is taken between signed figures
 
 Review of the changed source replica
 ------------------------------------
@@ -387,3 +392,62 @@ delay moves by up to 1.3 us on the 14 mV/us ramp, so its offset sigma is several
 against the 1.5 mV in the plan. Its stages are diode loaded, with a gain of about 2.3
 each, so the second and third stages add to the first stage's offset. This is open and
 stands in ``signoff/pending``.
+
+Review of the sequencer
+-----------------------
+
+Five faults of the first sequencer RTL came from a review of the channel, and the
+sixth came up while its bench was written. Each is now a directed case of
+``sequencer_sim``, which compares the RTL clock by clock with a behavioural reference
+model written apart from it, over 38 directed cases and 400 constrained-random pulses
+from a fixed seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The anodic phase runs to CW + TMO clocks on a timeout, so CW = 20 and TMO = 255
+       at code 63 leave 255 nC of anodic charge on the electrode, 12.8 times the
+       cathodic charge.
+     - serious
+     - The anodic phase ends at the latest W + min(TMO, floor(W/4) + 2) clocks after it
+       starts, W being the cathodic width delivered (fewer than CW after ABORT).
+     - ``sequencer_sim``, TMO = 255 and ABORT cases
+   * - 2
+     - A stop latched 23.5 clocks into a 24-clock limit is reported as a timeout, since
+       the latch clears when ANOD falls and the two-register synchronizer loses it.
+       Finding 15 of the first review was marked fixed without a case.
+     - serious
+     - The source still turns off at the limit. BUSY stays high for two more clocks
+       while the synchronizer drains, and a stop seen then is reported as a stop.
+     - ``sequencer_sim``, stop within the synchronizer delay of the limit
+   * - 3
+     - AW includes the synchronizer's two clocks, so a balanced 20-clock pulse reports 22.
+     - minor
+     - AW is the number of whole anodic clocks before the stop.
+     - ``sequencer_sim``
+   * - 4
+     - START is level-sensitive. Held high, it starts a second pulse one idle clock after
+       the first.
+     - serious
+     - A pulse starts on START's rising edge only, with the same latency to the
+       cathodic edge. A START held high through reset starts nothing.
+     - ``sequencer_sim``, START held high and back-to-back pulses
+   * - 5
+     - An unknown CODE at START makes STOPPED and REFUSED unknown.
+     - minor
+     - Inputs reach registers through conditions on constants, so no input leaves an
+       output unknown after reset. Unknown settings load as 0.
+     - ``sequencer_sim`` reset test (``x_after_reset``)
+   * - 6
+     - A stop latch state that is high when the anodic phase starts (stuck, or left from
+       the last pulse) ends that phase after one clock with AW = 0.
+     - minor
+     - A stop counts only after the latch has been seen clear in the anodic phase.
+     - ``sequencer_sim``, stop latch left high

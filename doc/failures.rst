@@ -156,6 +156,16 @@ Control and sequencer
   input buffer drove its own input and STOPPED read 0.09 V after a stop. Found by
   ``ctl_stop``. Fixed by renaming the internal nets.
 
+- **Sequencer faults found in review.** The anodic phase ran to CW + TMO clocks on a
+  timeout, a stop latched within the synchronizer's delay of the limit read as a
+  timeout, AW counted the synchronizer's two clocks, START was level-sensitive, and an
+  unknown CODE left STOPPED and REFUSED unknown. Each is fixed and is a directed case of
+  ``sequencer_sim`` (see the Design review). The first RTL gave 9,324 failures on that
+  bench and 613 unknown output bits after reset.
+- **Stuck stop latch ended the anodic phase at once.** Found while the bench was written:
+  a latch state already high at the anodic edge ended the phase after one clock with
+  AW = 0. A stop now counts only after the latch has been seen clear in the phase.
+
 Benches
 -------
 
@@ -316,6 +326,24 @@ Benches
 - **Channel runs spent time in pin buffers.** The 46 kit buffers on the sequencer's pins
   and status outputs fed no analog block. Without them a 20 us pulse takes 38 s on one
   thread instead of about 100 s.
+- **Compliance cores ran in every droop run.** ``droop`` carried two ramp cores for the
+  compliance point in all six of its runs (three corners, and again with VHV at 4.5 V),
+  5.2 CPU-minutes a run at tt against 1.6 without them. The compliance margin now has
+  its own bench, ``compliance``, run only at 4.5 V, and ``droop`` drives the two pulse
+  cores alone, with the same figures to 0.1 mV. A DC sweep of the ramp cores after the
+  transient, tried in its place, took 8.1 CPU-minutes and was not kept.
+- **Copy ratio of the model read -1.7 % from 2 us phases.** The sink legs' turn-on
+  overshoot, which the replica does not copy, was still dying away. The model's short
+  pulses now run 6 us phases and read the ratio late in each phase, and the rest of the
+  transient counts as uncopied edge charge.
+- **Integrated comparator noise grew without bound.** Past the preamplifier's bandwidth
+  the input-referred density rises as the gain falls. The noise is now integrated from
+  1/(2 pi x the hold-to-trip time) to 1/(2 x the decision time).
+- **Sequencer flow took 7.5 CPU-minutes.** At 35 % utilization the detailed router
+  needed extra passes, and pin access, which runs in both global and detailed routing,
+  spent about 40 % of its time in glibc's allocator. At 25 % utilization, with
+  libjemalloc preloaded where it is installed, a run takes 6.1 CPU-minutes, over the
+  5 we aimed at.
 
 Open
 ----

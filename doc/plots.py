@@ -43,7 +43,9 @@ def pulse(run_folder, png):
         columns[0].append(float(values[0]) * 1e6)
         for index in range(len(WAVES)):
             columns[index + 1].append(float(values[2 * index + 1]))
-    time, current, vx, vh, stop = columns
+    # From the preset start, past the operating point
+    first = next(index for index, value in enumerate(columns[0]) if value >= 4.0)
+    time, current, vx, vh, stop = (column[first:] for column in columns)
 
     figure, axes = small_figure(3)
     axes[0][0].plot(time, [1e3 * value for value in current], color="black", linewidth=0.8)
@@ -64,6 +66,21 @@ def pulse(run_folder, png):
 
 
 # MODEL SWEEPS
+def curve(png, title, xlabel, lines, log_x=False):
+    figure, axes = small_figure()
+    if log_x:
+        axes[0][0].set_xscale("log")
+    for label, points in lines.items():
+        axes[0][0].plot([x for x, _ in points], [y for _, y in points], label=label, linewidth=0.9)
+    axes[0][0].set_xlabel(xlabel)
+    axes[0][0].set_ylabel("signed imbalance (%)")
+    axes[0][0].legend(fontsize=8)
+    axes[0][0].grid(alpha=0.3)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(png, dpi=110)
+
+
 def sweeps(sweep_csv, code_png, width_png):
     """Imbalance against code at a few widths, and against width at a few codes, from the model sweep."""
     rows = [row for row in csv.DictReader(line for line in open(sweep_csv) if not line.startswith("#"))]
@@ -71,31 +88,12 @@ def sweeps(sweep_csv, code_png, width_png):
         sys.exit(f"{sweep_csv} holds no rows")
     points = {(int(row["code"]), float(row["cw_us"])): float(row["signed_pct"]) for row in rows}
 
-    figure, axes = small_figure()
-    for width in (5, 10, 20, 50):
-        codes = sorted(code for code, cw in points if cw == width)
-        axes[0][0].plot(codes, [points[(code, width)] for code in codes], label=f"{width} us", linewidth=0.9)
-    axes[0][0].set_xlabel("CODE")
-    axes[0][0].set_ylabel("signed imbalance (%)")
-    axes[0][0].set_yscale("symlog", linthresh=1)
-    axes[0][0].legend(fontsize=8, title="cathodic width", title_fontsize=8)
-    axes[0][0].grid(alpha=0.3)
-    figure.suptitle("Model imbalance against code, tt", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(code_png, dpi=110)
-
-    figure, axes = small_figure()
-    for code in (4, 16, 32, 63):
-        widths = sorted(cw for number, cw in points if number == code)
-        axes[0][0].plot(widths, [points[(code, width)] for width in widths], label=f"code {code}", linewidth=0.9)
-    axes[0][0].set_xlabel("cathodic width (us)")
-    axes[0][0].set_ylabel("signed imbalance (%)")
-    axes[0][0].set_yscale("symlog", linthresh=1)
-    axes[0][0].legend(fontsize=8)
-    axes[0][0].grid(alpha=0.3)
-    figure.suptitle("Model imbalance against cathodic width, tt", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(width_png, dpi=110)
+    curve(png=code_png, title="Model imbalance against code, tt", xlabel="CODE",
+          lines={f"{width} us": sorted((code, value) for (code, cw), value in points.items() if cw == width)
+                 for width in (5, 10, 20, 50)})
+    curve(png=width_png, title="Model imbalance against cathodic width, tt", xlabel="cathodic width (us)", log_x=True,
+          lines={f"code {code}": sorted((cw, value) for (number, cw), value in points.items() if number == code)
+                 for code in (4, 16, 32, 63)})
     print(f"wrote {code_png} and {width_png}")
 
 
@@ -103,7 +101,7 @@ def sweeps(sweep_csv, code_png, width_png):
 def mismatch(run_log, png):
     """Histogram of the signed imbalance of the 20 mismatch samples of pulse_fs_20us."""
     values = []
-    for log in sorted(Path(run_log).glob("sample*/run.log")):
+    for log in sorted(Path(run_log).glob("tt_sample_*/run.log")):
         found = re.findall(r"(?m)^imbalance_signed_pct\s*=\s*(\S+)\s*$", log.read_text())
         if len(found) != 1:
             sys.exit(f"{log}: expected one imbalance_signed_pct, found {len(found)}")

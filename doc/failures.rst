@@ -33,6 +33,25 @@ Bias
   compliance margin at ff and 4.5 V (110 mV). It was not kept. The sheet alone puts a 1.000 mA tt at 1.173
   to 1.176 mA at low R, so the bound needs a lower tt target or a reference that rises
   less than 1/R.
+- **Full scale over 1.17 mA at the slow, low-resistance crossing (attempt 2, kept).**
+  The three bias resistors are now 1 um n-diffusion (res_generic_nd) in place of 0.35 um
+  high-po. The kit moves the diffusion sheet by 10 % either way, against -14.8 and
+  +13.8 % for high-po, and its active CD follows the MOS corner as poly CD does, about
+  4 % at 1 um. On the bias alone 1/R at ss with low R rises 16.0 % from tt instead of
+  21.2 %. The diffusion's TC is 1420 ppm/K against 510, so the PTAT share grew: the beta
+  resistor is 54 kOhm (l = 455 um) and the CTAT resistor 1.13 MOhm (l = 9600 um), tuned
+  in a bias-only deck for 3.967 uA on IREF_P at tt and equal currents at 0 and 70 C.
+  VREF's resistor is the same diffusion, so VREF keeps its ratio to the core resistors
+  and follows their TC (0.565 to 0.641 V over corners and temperature). A series mix of
+  60 % diffusion and 40 % high-po read 1.151 mA at slow_low_rc and was not kept. With the
+  extracted core, ``bias_dc`` reads 0.925 to 1.083 mA at tt, ss and ff at 0 and 70 C and
+  0.885 to 1.132 mA at the four crossings (1.131 mA at slow_low_rc), ``compliance``
+  reads 0.221 V at ff and 4.5 V (0.110 V before), ``bias_startup`` starts at every
+  corner, and ``idle`` reads 57.4 uA on VDD at tt (54.7 uA before). The diffusion takes
+  about 12,600 um2 against 380 um2 of poly, and the kit models neither its voltage
+  coefficient nor its mismatch. Its end diodes put about 4.8 pF on the CTAT source
+  node, which start-up tolerates. At slow_low_rc the electrode now ends 0.455 V from
+  the rail, and the turn-on overshoot there reads 11.3 %, which stays open.
 
 Integrator, hold and comparator
 -------------------------------

@@ -13,7 +13,9 @@ xstart_kick pbeta start VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 
 * Weak inversion, K = 8, so the core current is n VT ln(8) / R, about 1 uA.
 xbeta_n1 nbeta nbeta VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xbeta_n8 pbeta nbeta rbeta VSS sky130_fd_pr__nfet_01v8 w=20 l=1 mult=8 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbeta_r rbeta VSS VSS sky130_fd_pr__res_high_po w=0.35 l=70.6 $ narrowest poly, its CD shift offsets part of the sheet corner
+* The three resistors are n-diffusion (sheet within 10 %) rather than high-po poly,
+* whose sheet and width corners together move the LSB by up to 21 % at ss with low R.
+xbeta_r rbeta VSS VSS sky130_fd_pr__res_generic_nd w=1 l=455 $ 1 um holds the active CD term to about 4 %
 xbeta_p1 pbeta pbeta VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ LVT for headroom at 1.71 V
 xbeta_p2 nbeta pbeta VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwire_pbeta pbeta VSS 30f $ wire estimate
@@ -25,7 +27,7 @@ xvbe_p nvbe pbeta VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd
 xvbe_n nvbe nvbe emitter VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xvbe_q VSS VSS emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
 xctat_n pctat nvbe rctat VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xctat_r rctat VSS VSS sky130_fd_pr__res_high_po w=0.35 l=706 $ sets the PTAT to CTAT mix for a flat sum
+xctat_r rctat VSS VSS sky130_fd_pr__res_generic_nd w=1 l=9600 $ larger PTAT share against the diffusion TC
 xctat_p pctat pctat VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwire_pctat pctat VSS 30f $ wire estimate
 
@@ -61,11 +63,12 @@ xibota IB_OTA nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 
 xibcmp IB_CMP nref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * VREF
-* The flat current runs into the same poly as the core resistors, so the sheet
-* corner cancels and VDD does not enter.
+* The flat current runs into the same diffusion as the core resistors, so the sheet
+* corner cancels and VDD does not enter. VREF follows the diffusion TC, 0.58 V at 0 C
+* and 0.63 V at 70 C.
 xvref_ptat VREF pbeta VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xvref_ctat VREF pctat VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xvref_r VREF VSS VSS sky130_fd_pr__res_high_po w=0.35 l=297
+xvref_r VREF VSS VSS sky130_fd_pr__res_generic_nd w=1 l=2500
 xvref_c VREF VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, 1 us filter
 
 * DUMP FOLLOWER

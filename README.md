@@ -40,7 +40,8 @@ directly when the integrator returns there. The output stage runs from 4.5 to 5.
 | drocal_th | spice/drocal_th.spice | 1.8 V | Two switches in series from the comparator's storage output AZ to VH, middle node tied to SUM in hold, half-size dummies, 9.1 pF hold capacitor returned to SUM |
 | drocal_comp | spice/drocal_comp.spice | 1.8 V | Continuous-time comparator with two preamplifier stages, a storage transconductor that settles VH at its own trip point while the hold tracks, STOP held low outside the anodic phase |
 | drocal_ctl | spice/drocal_ctl.spice | 1.8 V and 5 V | Kit-cell input buffers, stop latch, phase gating, a VDD-absent detector (NOVDD) that forces the level shifters and the sink gates off, switch drivers |
-| drocal_seq | rtl/drocal_seq.sv | 1.8 V logic | Phase sequencer, run in ngspice through d_cosim and Icarus |
+| drocal_seq | rtl/drocal_seq.sv | 1.8 V logic | Phase sequencer, run in ngspice through d_cosim and Icarus, with a self-checking Icarus bench (benches/seq) and the stock OpenROAD flow (flow/) |
+| Imbalance model | model/drocal_model.py | | Signed imbalance as a sum of named terms, each from block runs of the drawn core at the corner (benches/model.py) |
 
 The output stage, integrator, hold and comparator are drawn as one cell, drocal_core
 (spice/drocal_core.spice), by the Magic script layout/drocal_core.tcl. Every channel
@@ -142,17 +143,23 @@ at 4.2 us.
 | `make signoff` | The sign-off run of the channel, as CI runs it |
 | `make crossings` | Each block's shortest bench at the crossings of the ranges, outside CI |
 | `make lowcode` | A 20-sample mismatch run of a code-2 pulse, outside CI |
+| `make sweep` | The imbalance model over every code and width, from a fresh model run at tt, into doc/model_sweep.csv |
+| `make flow` | The stock OpenROAD flow on the sequencer, into build/flow |
+| `make plots SAMPLES=...` | The datasheet's plots, from a fresh pulse at tt, the model sweep, the layout, and the mismatch samples of a sign-off run |
 
-CI runs `bash .ci/run`, which checks the tools, installs pytest, builds the sequencer, the
-layout and its extraction, runs `make test`, runs `signoff run` on each configuration in
-signoff/ (signoff/drocal.toml for the channel, signoff/drocal_core.toml for the drawn
-core's DRC, LVS and a row on the core alone), and prints signoff/pending.
+CI runs `bash .ci/run`, which checks the tools, installs pytest (and libjemalloc2 for the
+flow, where it is missing), builds the sequencer, the layout and its extraction, runs
+`make test`, runs `signoff run` with four jobs at most on each configuration in signoff/
+(signoff/drocal.toml for the channel, the model, the sequencer's bench and flow,
+signoff/drocal_core.toml for the drawn core's DRC, LVS and a row on the core alone), and
+prints signoff/pending.
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE's d_cosim and the Icarus shim (ivlng), Icarus
-Verilog, Magic, netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with
-pytest, and `signoff`, the project's sign-off command. `signoff run` ends on one verdict line, and only
+Verilog, Magic, netgen and KLayout, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`,
+the sky130A kit under `$PDK_ROOT`, Python 3 with pytest (and matplotlib and KLayout's
+Python module for `make plots`), and `signoff`, the project's sign-off command. `signoff run` ends on one verdict line, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on
 signoff/pending, which lists every figure not yet met and every part not yet built.
 

@@ -54,16 +54,29 @@ vcn_main follower four times the first size recovers the line fast enough at ss.
 VDD absent the sink cascode gates are held at VSS by a thick-oxide pull-down from NOVDD,
 the VHV-domain signal of drocal_ctl, so ELEC's rise cannot lift them.
 
+Bias reference
+--------------
+
+The LSB reference sums a PTAT and a CTAT current, each set by a resistor, so full scale
+goes as 1/R. Its resistors, and VREF's, are 1 um n-diffusion rather than high-po
+poly, because the kit moves the diffusion sheet by 10 % either way against about 15 %
+for high-po, and the poly's width corner adds to the sheet at ss with low R. The
+diffusion's larger TC (1420 ppm/K) is taken up by a larger PTAT share. VREF is the flat
+current into the same diffusion, so it keeps its ratio to the core resistors and
+follows their TC, from 0.565 V (ss, 0 C) to 0.641 V (ff, 70 C). ``bias_dc`` puts full
+scale between 0.925 and 1.083 mA at the corners and between 0.885 and 1.132 mA at the
+crossings (see the Design failures, attempt 2).
+
 Compliance
 ----------
 
 We take a leg's compliance point as the headroom at which its static current has
-fallen 1 % below its value at 1 V of headroom. ``droop`` finds it on the extracted
+fallen 1 % below its value at 1 V of headroom. ``compliance`` finds it on the extracted
 core from a 20 mV/us ramp of ELEC with the leg on, and prints the margin of the 50 us
-full-scale pulse's closest approach to each rail over it. The least margin comes at ff
-with VHV at 4.5 V, where full scale is 1.153 mA, the electrode ends 0.431 V from VSS
-and the sink loses 1 % at 0.321 V, so 110 mV remain (``compliance_margin``, at least
-100 mV). The source's point is 0.281 V there.
+full-scale pulse's closest approach to each rail over it, with VHV at 4.5 V. In the CI
+run the least margin comes at ff, where full scale is 1.08 mA and the sink loses 1 % at
+0.317 V, so 221 mV remain (``compliance_margin``, at least 100 mV). The source's point
+is 0.275 V there. ``droop`` drives the same two pulse cores at each corner's own VHV.
 
 Source replica
 --------------
@@ -132,6 +145,99 @@ parallel devices merged, and ``layout/merge_mult.py`` gives every merged device 
 equal to M. The merged netlist has 550 MOS lines, 270 MIM lines and about 3,900
 capacitors. Besides its devices SUM carries 3.2 pF to VX, 1.8 pF to VSS (the guards
 included), 0.41 pF to VH, and about 1 fF or less to each switch line.
+
+Imbalance model
+---------------
+
+``model/drocal_model.py`` writes the signed imbalance (Qa - Qc) / Qc as a sum of named
+terms. ``benches/model.py`` takes every parameter from block runs that it makes itself
+at the corner, then runs the full-scale 20 us pulse on transistors and prints the
+difference of the two signed figures as ``model_error_pp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Parameter and its run
+   * - Copy ratio kp/kn - 1
+     - k x C_int of the sink and of the source, read late in each 6 us phase of two short
+       pulses of the drawn core (bias and control schematics, ideal phase drivers), one at
+       the pulse's code and one at a partner code
+   * - Comparator offset left after storage
+     - trip level less stored level on a slow ramp, comparator and hold schematics
+   * - Stop path
+     - anodic charge from VX falling through VH to the source being off, in the short
+       pulses, with the drawn comparator's own offset taken out
+   * - Hold pedestal and VH - SUM drift
+     - VH - SUM across the hold edge and up to the crossing, short pulses
+   * - Steering and main-leg edges
+     - electrode charge less k x C_int times the integrator's swing, each phase
+   * - Charge on SUM's own capacitance
+     - C_sum from the extracted netlist's wiring capacitors, times SUM's movement
+   * - Ripple coupling at the trip
+     - VX - VH after a 10 mV VDD step at the end of the short pulse; zero in a run
+       without ripple
+   * - Noise, an estimate
+     - .noise of the comparator and the integrator schematics, integrated from 1/(2 pi
+       x the hold-to-trip time) to 1/(2 x the decision time), with kT/C of the hold
+
+Terms that depend on the code are carried between the two codes of the short pulses, the
+stop delay as a + b / sqrt(code), and every term scales with 1/(code x width) as a
+fixed charge would, so the same parameters serve the sweep over codes and widths.
+
+In the CI run, at code 63 and 20 us (extracted core, percent of Qc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss
+     - ff
+   * - Copy ratio
+     - +0.174
+     - +0.251
+     - +0.129
+   * - Offset after storage
+     - +0.000
+     - -0.006
+     - +0.012
+   * - Stop path
+     - +0.566
+     - +0.623
+     - +0.535
+   * - Pedestal and drift
+     - +0.010
+     - +0.011
+     - +0.009
+   * - Edges
+     - -0.197
+     - -0.080
+     - -0.244
+   * - Charge on SUM
+     - +0.152
+     - +0.155
+     - +0.154
+   * - Model
+     - +0.705
+     - +0.955
+     - +0.594
+   * - Transistors
+     - +0.642
+     - +0.873
+     - +0.455
+   * - Noise sigma, estimate
+     - 0.095
+     - 0.102
+     - 0.092
+
+The stop path is the largest term. The drawn comparator decides 76 ns after VX falls
+through VH at tt (89 ns at ss, 68 ns at ff), and the electrode current is at half
+106 ns after the crossing, so about 114 pC of anodic charge follows it at 1 mA. The
+copy-ratio term reads +0.17 % at tt from the short pulses, against -0.02 and -0.06 %
+at 0 and 70 C from the drawn core's DC bench (``core_copy_ratio``), because the sink's slow settling tail is
+still moving kn by about 0.1 % at 6 us. That part is not traced further, and it moves
+charge between the copy and edge terms rather than changing their sum.
 
 Budgets
 -------
@@ -232,8 +338,9 @@ Quiescent current, idle with the clock running:
      - ``iq_vdd`` (80 uA)
 
 The first clean-clone runs of ``.ci/run`` with the drawn core took 210 and 243
-CPU-minutes. The copy ratio's mismatch samples then moved to ``copy_mismatch`` (5 s a
-sample instead of 60 s), and the channel benches start 4 us sooner from a preset VH.
-With ``droop`` and ``integrator_pm`` on the drawn core, the last clean-clone run took
-47 min on 8 cores and 185 CPU-minutes (user plus sys, measured with ``time``), within
-the 200 CPU-minute budget but with little room for the model and the sequencer flow.
+CPU-minutes, and the run before the model and the sequencer flow took 185. With the
+model, the flow, ``abort_balance`` and the split of ``compliance`` from ``droop``, the
+clean-clone run of commit 6ba718a took 378 CPU-minutes and 122 min on 8 cores, on a
+machine where a full-scale 20 us pulse takes about 150 s. The budget of 200
+CPU-minutes is not met, and the pulse runs (ripple, mismatch, the corners, the model)
+are most of it.

@@ -215,3 +215,34 @@ crossing with low-resistance passives the margin is 1 mV short, because full sca
 above its own bound there, and the sink's overshoot is 10.8 % on the drawn core against
 8.68 % on the schematic. Both stand in ``signoff/pending``.
 
+
+With the bias resistors in n-diffusion (attempt 2 in the Design failures), ``bias_dc``
+was run again at the four crossings (``signoff sim crossings/drocal_crossings.toml bias_dc
+--corner slow_cold,fast_hot_low,slow_low_rc,fast_high_rc``, extracted core with the bias
+schematic), and ``droop`` once at slow_low_rc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - slow_low_rc
+     - fast_high_rc
+   * - Full scale, smaller of sink and source (mA)
+     - 0.85 to 1.17
+     - 0.925
+     - 1.059
+     - 1.131
+     - 0.885
+   * - VREF (V)
+     -
+     - 0.565
+     - 0.631
+     - 0.566
+     - 0.641
+
+Full scale now stays inside its bound at every crossing, and at slow_low_rc the
+electrode ends 0.455 V from the rail (0.373 V before). The sink's turn-on overshoot
+there reads 11.3 % at 1.13 mA, so that miss stays in ``signoff/pending``.

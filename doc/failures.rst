@@ -363,6 +363,14 @@ Benches
   spent about 40 % of its time in glibc's allocator. At 25 % utilization, with
   libjemalloc preloaded where it is installed, a run takes 6.1 CPU-minutes, over the
   5 we aimed at.
+- **CI over its CPU budget and time limit.** The clean-clone run of commit 6ba718a took
+  378 CPU-minutes and 122 min on 8 cores, against 200 CPU-minutes and 120 min. On this
+  machine a full-scale 20 us pulse takes about 150 s, and the run has about 90 pulse
+  runs. Eight ngspice runs at once take about a third more CPU time each than one alone
+  (63 to 72 s against 53 s for a 20 us run), so that run limited signoff to four jobs,
+  which cost more wall time than it saved. ``.ci/run`` now runs the two configurations
+  side by side with every core. The CPU budget stays open: the pulse runs must get
+  cheaper (a smaller drawn core, shorter runs).
 
 Open
 ----

@@ -52,44 +52,48 @@ connects the core with the bias, the control block and the sequencer.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this tree (the
+The figures below come from one run of `.ci/run` on a clean clone of commit 6ba718a (the
 "CI run"), where `signoff run signoff/drocal.toml` simulated every channel bench with the
 merged extraction of the drawn core (drocal_core) and the schematics of drocal_bias and
 drocal_ctl. Block benches of the output stage, integrator, hold and comparator simulate
-their schematics, and say so in the column "From". `droop` and `integrator_pm` drive the
-extracted core directly. The corners are tt (1.8 V, 5 V,
+their schematics, and say so in the column "From". `droop`, `compliance` and
+`integrator_pm` drive the extracted core directly. The corners are tt (1.8 V, 5 V,
 27 C), ss (1.71 V, 4.5 V, 0 C, high R and C) and ff (1.89 V, 5.5 V, 70 C, low R and C).
+The datasheet (doc/datasheet.rst) gives minimum, typical and maximum over the corners.
 
 | Row | Limit | Result | Where | From |
 |---|---|---|---|---|
-| Imbalance, 1 mA for 20 us, typical | at most 1 % | 0.610 % | tt | extracted core, pulse_fs_20us |
-| Imbalance, full scale for 20 us | at most 2.5 % | 0.928 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
-| Imbalance, worst of 20 mismatch samples | at most 4 % | 1.169 % (mean +0.62 %, sigma 0.30 %) | tt | extracted core, pulse_fs_20us |
-| Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.242 pp | tt, worst of 8 phases with 25 ns steps (0.375) | extracted core, ripple |
+| Imbalance, 1 mA for 20 us, typical | at most 1 % | 0.642 % | tt | extracted core, pulse_fs_20us |
+| Imbalance, full scale for 20 us | at most 2.5 % | 0.873 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
+| Imbalance, worst of 20 mismatch samples | at most 4 % | 1.353 % (mean +0.65 %, sigma 0.38 %) | tt | extracted core, pulse_fs_20us |
+| Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.231 pp | tt, worst of 8 phases with 25 ns steps (0.875) | extracted core, ripple |
 | Main function, full scale for 50 us, typical | at most 1 % | 0.237 % | tt | extracted core, pulse_fs_50us |
-| Main function, full scale for 50 us | at most 2.5 % | 0.450 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_50us |
-| Imbalance at every corner, stretch | at most 1 % | 0.928 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
-| Droop, full scale over 50 us | at most 2 % | 1.224 % | worst of tt, ss, ff (ss) | extracted core, droop |
-| Droop, stretch | at most 1 % | 1.224 %, not met | ss | extracted core, droop |
+| Main function, full scale for 50 us | at most 2.5 % | 0.430 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_50us |
+| Imbalance at every corner, stretch | at most 1 % | 0.873 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
+| Droop, full scale over 50 us | at most 2 % | 1.150 % | worst of tt, ss, ff (ss) | extracted core, droop |
+| Droop, stretch | at most 1 % | 1.150 %, not met | ss | extracted core, droop |
 | Integrator phase margin | at least 55 deg | 78.1 deg | worst of tt, ss, ff (tt) | extracted core, integrator_pm |
 | Bias start-up, 1 us and 100 us ramps | started | started | tt, ss, ff | schematic, bias_startup |
-| VDD quiescent current | at most 80 uA | 54.7 uA | tt | extracted core, idle |
+| VDD quiescent current | at most 80 uA | 57.4 uA | tt | extracted core, idle |
 | VHV quiescent current | none | 334 uA | tt | extracted core, idle |
-| Model against transistors | at most 0.5 pp | not built | | |
-| Sequencer bench, reset test, flow | | not built | | |
+| Model against transistors, full scale for 20 us | at most 0.5 pp | 0.139 pp (0.063 at tt, 0.082 at ss) | worst of tt, ss, ff (ff) | extracted core, model |
+| Sequencer self-checking bench, failures | 0 | 0 of 438 cases | one run | Icarus RTL, sequencer_sim |
+| Sequencer outputs unknown after reset | 0 | 0 | one run | Icarus RTL, sequencer_sim |
+| Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 19.38 ns, 0.158 ns | one run | routed sky130hd block, sequencer_flow |
+| Sequencer routing and antenna violations | 0 | 0 | one run | routed sky130hd block, sequencer_flow |
 
 The project's own rows check the design review's findings:
 
 | Row | Limit | Result | Where | From |
 |---|---|---|---|---|
-| kp/kn - 1, SUM at VREF, 0.85, 1.00 and 1.17 mA | within 0.15 % | -0.122 % to +0.110 % | tt, ss, ff, each at 0 and 70 C | schematic, copy_ratio |
+| kp/kn - 1, SUM at VREF, full scale | within 0.15 % | -0.122 % to +0.110 % | tt, ss, ff, each at 0 and 70 C | schematic, copy_ratio |
 | kp/kn - 1, mismatch sigma | at most 0.4 % | 0.259 % | tt, 20 samples | schematic, copy_mismatch |
 | kp/kn - 1 of the drawn core alone | within 0.15 % | -0.110 % to +0.056 % | tt, ss, ff, each at 0 and 70 C | extracted core, core_copy_ratio (signoff/drocal_core.toml) |
-| Turn-on overshoot | at most 5 % | 5.57 %, not met | worst of tt, ss, ff (ss) | extracted core, droop |
-| Compliance margin, VHV at 4.5 V | at least 0.1 V | 0.110 V | worst of tt, ss, ff (ff) | extracted core, droop |
+| Turn-on overshoot | at most 5 % | 5.10 %, not met | worst of tt, ss, ff (ss) | extracted core, droop |
+| Compliance margin, VHV at 4.5 V | at least 0.1 V | 0.221 V | worst of tt, ss, ff (ff) | extracted core, compliance |
 | Charge into SUM, worst steering edge | at most 5 fC | 4.28 fC | ff | schematic, edge_charge |
-| Full-scale current, smaller and larger of sink and source | 0.85 to 1.17 mA | 0.886 to 1.153 mA | tt, ss, ff, each at 0 and 70 C | extracted core, bias_dc |
-| VX peak, 50 us full scale | at most 1.51 V | 1.345 V | ff | extracted core, pulse_fs_50us |
+| Full-scale current, smaller and larger of sink and source | 0.85 to 1.17 mA | 0.925 to 1.083 mA | tt, ss, ff, each at 0 and 70 C | extracted core, bias_dc |
+| VX peak, 50 us full scale | at most 1.51 V | 1.327 V | ff | extracted core, pulse_fs_50us |
 | Charge in the last microsecond of the window | at most 2 pC | 0.038 pC | ff | extracted core, pulse_fs_20us |
 | Comparator delay, 14 mV/us ramp | at most 25 ns | 24.4 ns | worst of tt, ss, ff (ff) | schematic, comp_delay |
 | Comparator systematic offset | within 0.3 mV | -0.030 mV | worst of tt, ss, ff (ff) | schematic, comp_delay |
@@ -97,40 +101,55 @@ The project's own rows check the design review's findings:
 | Storage loop settling, phase margin | within 0.05 mV, at least 55 deg | 0.0007 mV, 67.6 deg | ss, tt | schematic, comp_offset, comp_loop |
 | Integrator reset | at most 0.5 us | 0.32 us | ss | schematic, th_pedestal |
 | VH - SUM drift, block bench | within 0.1 mV | 0.022 mV | ff | schematic, th_pedestal |
-| VH - SUM drift, 20 us pulse | within 0.1 mV | -0.079 mV | ff (-0.065 mV at tt) | extracted core, pulse_fs_20us |
+| VH - SUM drift, 20 us pulse | within 0.1 mV | -0.080 mV | ff (-0.065 mV at tt) | extracted core, pulse_fs_20us |
 | Integrator, hold and comparator current | at most 40 uA | 38.5 uA | ff | schematic, th_pedestal |
 | Hold pedestal, hold droop over 110 us | within 0.3 mV | -0.020 mV, 0.029 mV | ff | schematic, th_pedestal |
 | STOP to level-shifted source switch | at most 15 ns | 1.64 ns | ss | schematic, ctl_stop |
-| Electrode current, VDD absent and VDD ramp | at most 1 uA | 0.996 uA | tt, VDD first | extracted core, supply_seq |
+| Electrode current, VDD absent and VDD ramp | at most 1 uA | 0.995 uA | tt, VDD first | extracted core, supply_seq |
 | Electrode current while VHV ramps | at most 10 uA | 5.28 uA | tt, VHV first | extracted core, supply_seq |
 | Highest 1.8 V net during the ramps | at most 1.95 V | 1.80 V | tt, both orders | extracted core, supply_seq |
-| Second of two consecutive pulses | at most 2.5 % | 0.617 % | tt | extracted core, two_pulse |
-| Each bit alone, worst imbalance | at most 10 % | 6.29 % (bit 0) | tt | extracted core, bit_weights |
+| Second of two consecutive pulses | at most 2.5 % | 0.615 % | tt | extracted core, two_pulse |
+| Pulse aborted after 10 of 20 cathodic clocks | at most 2.5 % | 1.698 % (1.209 % at tt) | worst of tt, ss, ff (ss) | extracted core, abort_balance |
+| Each bit alone, worst imbalance | at most 10 % | 6.84 % (bit 0) | tt | extracted core, bit_weights |
 | Each bit alone, main current against its weight | within 5 % | 0.82 % | tt | extracted core, bit_weights |
 
 The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error,
 and matches its schematic in LVS, in signoff/drocal_core.toml, which also catches the
-planted layout fault (a sink ladder stage's gate moved from vbn to vcn).
+planted layout fault (a sink ladder stage's gate moved from vbn to vcn). The planted
+faults of signoff/drocal.toml are caught too: the bias start-up kick gate
+(bias_startup), ABORT that skips the anodic phase in the sequencer (sequencer_bench),
+and a comparator preamplifier tail of two units in place of three, in the schematic and
+the layout alike (comp_delay, and the model's stop-path parameter with it).
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their
-figures and reasons. The turn-on overshoot reads 5.57 % at ss on the extracted core,
-against 3.40 % on the schematic, and is not met. Full scale reaches 1.184 mA at the ss
-crossing with low-resistance passives, and the overshoot 10.8 % there (see the Crossings
-notes). A bit-0 pulse of 4 us is the most sensitive to fixed error at the
-comparator, since 10 % of it is 0.072 mV at VX. On the extracted core the hold edge
-moves VX - VH by -0.058 mV, and bit 0 alone is 6.3 % short at tt. A code-2 pulse of
-20 us read -0.33 % at tt and, over 20 mismatch samples run once by `make lowcode`, a
-sigma of 7.5 % and a worst of 18.4 %, because 1 mV at the comparator is 13.8 % of its
-charge.
+figures and reasons. The turn-on overshoot reads 5.10 % at ss on the extracted core
+against 3.40 % on the schematic, and is not met after three attempts. An aborted pulse
+keeps the fixed charge of the stop path over half the cathodic charge, so it reads about
+twice the full 20 us pulse (1.21 % at tt, against the typical limit of 1 % that a 20 us
+pulse meets). A bit-0 pulse of 4 us is the most sensitive to fixed error at the
+comparator, since 10 % of it is 0.072 mV at VX. A code-2 pulse of 20 us read -0.33 % at
+tt and, over 20 mismatch samples run once by `make lowcode`, a sigma of 7.5 % and a
+worst of 18.4 %, because 1 mV at the comparator is 13.8 % of its charge (before the bias
+resistors changed to n-diffusion).
+
+The imbalance model (model/drocal_model.py) sums named terms whose parameters come from
+block runs of the drawn core at the corner. At tt in the CI run the stop path gives
++0.566 %, the copy ratio +0.174 %, the charge on SUM +0.152 %, the steering and leg edges
+-0.197 % and the rest under 0.04 % each, +0.705 % against +0.642 % on transistors. The
+noise of the comparator and the integrator, from .noise, is an estimated sigma of 0.095 %.
+Outside CI the model agreed with transistors within 0.262 pp at code 4 and 50 us and
+0.022 pp at code 63 and 10 us, and `make sweep` writes it over every code and width
+(doc/model_sweep.csv). Both ran before the bias resistors changed to n-diffusion.
 
 The imbalance figures move by up to 0.037 pp between runs whose extracted netlists list
 the same capacitors in another order, because the stop lands on one of two time steps
-7.4 ns apart (the ripple row read 0.215, 0.187 and 0.226 pp in the three clean-clone runs
-before this one, and bit 0 alone 6.41 %). The notes in doc/ hold the Architecture notes, the Design review with its coverage, the Design failures, and the
-Crossings. The channel needs 8 us after power-up before its first START, while the
-comparator's storage loop pulls VH from its start-up level (5.8 us at tt from a free
-VH). The channel benches therefore preset VH at the operating point and start the pulse
-at 4.2 us.
+7.4 ns apart (0.642 % at tt in the CI run, 0.607 % in a `signoff sim` run of the same
+circuit just before it). The notes in doc/ hold the Architecture notes, the Design
+review with its coverage, the Design failures, the Crossings and the datasheet. The
+channel needs 8 us after power-up before its first START, while the comparator's storage
+loop pulls VH from its start-up level (5.8 us at tt from a free VH). The sequencer does
+not enforce it yet. The channel benches therefore preset VH at the operating point and
+start the pulse at 4.2 us.
 
 ## Commands
 
@@ -149,7 +168,7 @@ at 4.2 us.
 
 CI runs `bash .ci/run`, which checks the tools, installs pytest (and libjemalloc2 for the
 flow, where it is missing), builds the sequencer, the layout and its extraction, runs
-`make test`, runs `signoff run` with four jobs at most on each configuration in signoff/
+`make test`, runs `signoff run` side by side on each configuration in signoff/
 (signoff/drocal.toml for the channel, the model, the sequencer's bench and flow,
 signoff/drocal_core.toml for the drawn core's DRC, LVS and a row on the core alone), and
 prints signoff/pending.
@@ -165,15 +184,17 @@ signoff/pending, which lists every figure not yet met and every part not yet bui
 
 ## Run time
 
-`.ci/run` on a clean clone of this tree took 47 min on 8 cores and 185 CPU-minutes (user
-plus sys, measured with `time`, with nothing else on the machine), against the budget of
-200 CPU-minutes. It ended SIGNOFF OPEN on the channel, with every miss on
-signoff/pending, and SIGNOFF PASS on the drawn core. The largest parts are the ripple
-bench (48 pulses), the 20 mismatch samples of `pulse_fs_20us`, `droop` (four cores a
-run, six runs with the compliance row at 4.5 V), and the core's DRC in Magic and KLayout
-(17 min of wall time). A 20 us full-scale pulse on the extracted core takes about 60 s
-on one thread, and `signoff sim` spends about 4 minutes before the first run checking the
-merged extraction against the schematic. The clean-clone run before it, on the same
-circuit, took 59 min and 231 CPU-minutes with other runs on the machine, so the figure
-is only good on a quiet machine. The run before the droop and phase-margin benches moved
-to the drawn core took 121 CPU-minutes.
+`.ci/run` on a clean clone of commit 6ba718a, with an empty HOME and nothing else on the
+machine for most of the run, took 122 min on 8 cores and 378 CPU-minutes (user plus sys,
+measured with `time`), against the budget of 200 CPU-minutes and the 120-minute limit.
+It exited 0, SIGNOFF OPEN on the channel with every miss on signoff/pending and the
+three planted faults caught, and SIGNOFF PASS on the drawn core. The budget is not met.
+On this machine a 20 us full-scale pulse on the extracted core takes about 150 s on one
+thread with four runs at once (the earlier figure of 60 s came from another machine), so
+the 48 pulses of `ripple` and the 23 of `pulse_fs_20us` alone take about 180
+CPU-minutes. The core's DRC took 22 min and the model bench about 4.6 CPU-minutes a
+corner. That run limited signoff to four jobs, which made it too slow for the time limit,
+so `.ci/run` now runs both configurations side by side with every core, letting the
+core's single-threaded DRC overlap the channel's simulations. That form has not had a
+clean-clone run yet. Cutting the pulse runs is the way back into the budget: a smaller
+extraction of the drawn core, and a shorter run per pulse.

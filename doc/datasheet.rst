@@ -433,7 +433,8 @@ Plots
 .. figure:: pulse_fs_20us.png
 
    Figure 1. Full-scale pulse of 20 us a phase at tt: electrode current, VX and VH, and
-   STOP. Extracted core, from ``make plots`` (``doc/plots.py pulse``).
+   STOP. Extracted core, from ``make plots`` (``doc/plots.py pulse``), run before the bias
+   resistors changed to n-diffusion.
 
 .. figure:: imbalance_code.png
 

@@ -9,24 +9,25 @@ Each amplitude bit alone, main current and balance
 .include channel.inc
 
 * CODE PER PULSE
-* Pulse k starts at 7.2 + 16 k us with bit k alone, so a bit wired to the wrong weight
-* in a replica shows as a large imbalance and in a main leg as a wrong current.
-.param period=16u
-vstart start_src 0 pulse(0 {vdd} 7.2u 5n 5n 1u {period})
+* Pulse k starts at 21.2 + 16 k us with bit k alone, so a bit wired to the wrong weight
+* in a replica shows as a large imbalance and in a main leg as a wrong current. Bit k's
+* code window begins at t_code + 16 k us, 7.2 us ahead of its START.
+.param period=16u t_code=14u
+vstart start_src 0 pulse(0 {vdd} {t_code+7.2u} 5n 5n 1u {period})
 rstart start_src start 1k
 vabort abort_src 0 0
 rabort abort_src abort 1k
-vcode0 code0_src 0 pwl(0 {vdd} {1*period-5n} {vdd} {1*period} 0)
+vcode0 code0_src 0 pwl(0 {vdd} {t_code+1*period-5n} {vdd} {t_code+1*period} 0)
 rcode0 code0_src code0 1k
-vcode1 code1_src 0 pwl(0 0 {1*period} 0 {1*period+5n} {vdd} {2*period-5n} {vdd} {2*period} 0)
+vcode1 code1_src 0 pwl(0 0 {t_code+1*period} 0 {t_code+1*period+5n} {vdd} {t_code+2*period-5n} {vdd} {t_code+2*period} 0)
 rcode1 code1_src code1 1k
-vcode2 code2_src 0 pwl(0 0 {2*period} 0 {2*period+5n} {vdd} {3*period-5n} {vdd} {3*period} 0)
+vcode2 code2_src 0 pwl(0 0 {t_code+2*period} 0 {t_code+2*period+5n} {vdd} {t_code+3*period-5n} {vdd} {t_code+3*period} 0)
 rcode2 code2_src code2 1k
-vcode3 code3_src 0 pwl(0 0 {3*period} 0 {3*period+5n} {vdd} {4*period-5n} {vdd} {4*period} 0)
+vcode3 code3_src 0 pwl(0 0 {t_code+3*period} 0 {t_code+3*period+5n} {vdd} {t_code+4*period-5n} {vdd} {t_code+4*period} 0)
 rcode3 code3_src code3 1k
-vcode4 code4_src 0 pwl(0 0 {4*period} 0 {4*period+5n} {vdd} {5*period-5n} {vdd} {5*period} 0)
+vcode4 code4_src 0 pwl(0 0 {t_code+4*period} 0 {t_code+4*period+5n} {vdd} {t_code+5*period-5n} {vdd} {t_code+5*period} 0)
 rcode4 code4_src code4 1k
-vcode5 code5_src 0 pwl(0 0 {5*period} 0 {5*period+5n} {vdd} {6*period-5n} {vdd} {6*period} 0)
+vcode5 code5_src 0 pwl(0 0 {t_code+5*period} 0 {t_code+5*period+5n} {vdd} {t_code+6*period-5n} {vdd} {t_code+6*period} 0)
 rcode5 code5_src code5 1k
 
 vcw0 cw0_src 0 {vdd*0}
@@ -79,13 +80,13 @@ vtmo7 tmo7_src 0 {vdd*0}
 rtmo7 tmo7_src tmo7 1k
 
 .save i(vamm) v(xdut.cath_a) v(xdut.anod_a)
-.tran 10n 106u 0 100n
+.tran 10n 120u 0 100n
 .control
 run
 set worst_imbalance = 0
 set worst_weight = 0
 set bits_done = 0
-meas tran i_lsb avg i(vamm) from=10.8u to=12.8u
+meas tran i_lsb avg i(vamm) from=24.8u to=26.8u
 foreach k 1 2 3 4 5 6
   meas tran t_cath when v(xdut.cath_a)=0.9 rise=$k
   meas tran t_anod when v(xdut.anod_a)=0.9 rise=$k

@@ -5,7 +5,7 @@ Full-scale biphasic pulse of 50 us a phase
 .include ../spice/drocal_ctl.spice
 .include ../spice/drocal_channel.spice
 .param vdd=1.8 vhv=5.0
-.param code=63 cw=50 ipd=5 tmo=4 t_start=4.2u ripple_pp=0 ripple_delay=0
+.param code=63 cw=50 ipd=5 tmo=4 t_start=21.2u ripple_pp=0 ripple_delay=0
 .include channel_pins.inc
 .include channel.inc
 

@@ -5,7 +5,7 @@ Full-scale pulse of 20 us a phase with a square ripple on VDD
 .include ../spice/drocal_ctl.spice
 .include ../spice/drocal_channel.spice
 .param vdd=1.8 vhv=5.0
-.param code=63 cw=20 ipd=5 tmo=4 t_start=4.2u
+.param code=63 cw=20 ipd=5 tmo=4 t_start=21.2u
 .param ripple_phase=0 ripple_step=0 ripple_pp=0
 .param ripple_delay={ripple_phase*1u + ripple_step*25n}
 .include channel_pins.inc

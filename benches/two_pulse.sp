@@ -5,15 +5,15 @@ Two consecutive full-scale pulses of 20 us a phase
 .include ../spice/drocal_ctl.spice
 .include ../spice/drocal_channel.spice
 .param vdd=1.8 vhv=5.0
-.param code=63 cw=20 ipd=5 tmo=4 t_start=4.2u ripple_pp=0 ripple_delay=0
+.param code=63 cw=20 ipd=5 tmo=4 t_start=21.2u ripple_pp=0 ripple_delay=0
 .include channel_pins.inc
 .include channel.inc
-.param t_start2=57.2u
+.param t_start2=74.2u
 
 * The second pulse must run its own anodic phase to its own stop, not end on the
 * first pulse's stop.
 .save i(vamm) v(xdut.cath_a) v(xdut.anod_a)
-.tran 10n 110u 0 100n
+.tran 10n 127u 0 100n
 .control
 run
 meas tran t_anod1 when v(xdut.anod_a)=0.9 rise=1

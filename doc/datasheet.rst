@@ -67,7 +67,7 @@ Pins
    * - RST_N
      - input
      - 1.8 V
-     - Power-on reset, active low
+     - Power-on reset, active low; low for at least 300 us after both supplies are in range
    * - START
      - input
      - 1.8 V
@@ -87,11 +87,11 @@ Pins
    * - BUSY
      - output
      - 1.8 V
-     - High from the accepted START to the end of the pulse
+     - High for 20 clocks after RST_N rises, and from the accepted START to the end of the pulse
    * - STOPPED, TIMEOUT, REFUSED
      - output
      - 1.8 V
-     - Status of the last pulse: balanced stop (or skipped), anodic limit reached, charge over range
+     - Status of the last pulse: balanced stop (or skipped), anodic limit reached, charge over range or START before the channel was ready
    * - AW[7:0]
      - output
      - 1.8 V
@@ -169,9 +169,39 @@ once and turns both legs off, and whatever charge the pulse has delivered stays 
 electrode. START is ignored while BUSY is high, and a START held high through reset
 starts nothing.
 
-After power-up the comparator's storage loop needs about 6 us at tt to pull VH to its
-stored level, so the first START must come at least 8 us after VDD and RST_N are up (the
-sequencer does not yet enforce it). The channel benches preset VH and start at 4.2 us.
+Start-up
+--------
+
+After both supplies are in range, RST_N must stay low for at least 300 us. The output
+stage's replica branches run at about 1/1000 of the legs, 16 nA a unit at the LSB, and a
+supply ramp leaves their ladders and the source replica's VDD mirror far from their
+operating points; they recover at that current. In reset the integrator is reset and the
+hold tracks. After RST_N rises the sequencer keeps BUSY high for 20 clocks (20 us at
+1 MHz) while the comparator's storage loop brings VH to its stored level, since a free VH
+can start anywhere between the rails. A START edge in those clocks runs no pulse and sets
+REFUSED, with STOPPED, TIMEOUT and AW at 0. The first START taken is the one sampled at
+the 21st rising clock edge after RST_N, the first after BUSY falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 8 42
+
+   * - Parameter
+     - Value
+     - Unit
+     - Run, and where it comes from
+   * - BUSY high after RST_N, before the first START is taken
+     - 20
+     - clocks
+     - sequencer RTL; ``sequencer_sim`` start-up cases
+   * - VH settling from the VDD rail to within 0.1 mV, from RST_N, ss
+     - 12.8
+     - us
+     - ``vh_startup``, extracted core, run of the working tree on the 0f45a4d extraction
+   * - Power-on reset after a 1 us supply ramp, ss: a full-scale 20 us pulse started 20.5 us after RST_N reads +8.55 % with RST_N at 100 us, +1.04 % at 130 us, +0.80 % at 150 us, and +0.922 %, its settled value, from 170 us on
+     - 300
+     - us
+     - ``power_up`` with RST_N moved, extracted core, runs of the working tree on the 0f45a4d extraction
 
 Electrical characteristics
 --------------------------

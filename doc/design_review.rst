@@ -451,3 +451,50 @@ from a fixed seed.
      - minor
      - A stop counts only after the latch has been seen clear in the anodic phase.
      - ``sequencer_sim``, stop latch left high
+
+Review of the drawn core
+------------------------
+
+A clean-clone CI run of the first drawn core, its layout script, and full-scale pulses
+of the channel on the merged extraction, started from power-up with no preset of VH.
+The third finding is fixed; the first two are open and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The drawn comparator stops 78 ns after VX falls through VH (22.6 ns on its
+       schematic bench), and the electrode current is at half 107 ns after it. About
+       114 pC of anodic excess follows, 0.61 % of a 20 us full-scale pulse. The
+       comparator delay row judges the schematic only.
+     - serious
+     - Open: the comparator drawn as one compact group whose internal nets stay inside
+       it, and a stop-delay row of 30 ns on the drawn core.
+     - not built; ``stop_path_drawn`` in ``signoff/pending``
+   * - 2
+     - The core is 1.52 mm by 3.79 mm, 5.77 mm2, for one channel of a multichannel chip,
+       with under a tenth of it in gates and MIM.
+     - serious
+     - Open: compaction to at most 1.2 mm2, neither side over 1.5 mm, keeping the
+       matching.
+     - not built; ``core_area`` in ``signoff/pending``
+   * - 3
+     - A START 2.2 us after power-up, before the storage loop has pulled VH to its
+       level, is accepted: the full-scale 20 us pulse ends its anodic phase after 10.9
+       us (-45.6 % at tt, -45.1 % at ss), leaves -85 mV on CE, and the status reports a
+       normal stop.
+     - serious
+     - The sequencer keeps BUSY high for 20 clocks after RST_N, and a START edge in
+       them runs nothing and sets REFUSED. The count is set from VH's settling from the
+       VDD rail at ss, 12.8 us. The power-up run with a supply ramp then showed that the
+       output stage's replicas need 170 us at ss, so the datasheet asks for RST_N low
+       300 us after the supplies are in range.
+     - ``sequencer_sim`` start-up cases; ``power_up_balance`` and ``startup_busy``
+       (``power_up``: 1 us supply ramp, 300 us power-on reset, VH free, START on the
+       first clock taken) and ``storage_startup`` (``vh_startup``) at every corner

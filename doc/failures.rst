@@ -184,6 +184,27 @@ Control and sequencer
 - **Stuck stop latch ended the anodic phase at once.** Found while the bench was written:
   a latch state already high at the anodic edge ended the phase after one clock with
   AW = 0. A stop now counts only after the latch has been seen clear in the phase.
+- **START taken before the channel was ready.** A full-scale 20 us pulse started 2.2 us
+  after power-up on the extracted core, with no preset of VH, delivered 19.92 nC
+  cathodic and 10.83 nC anodic at tt (-45.6 %, -45.1 % at ss), left -85 mV on CE, and
+  reported a normal stop. The sequencer now keeps BUSY high for 20 clocks after RST_N
+  and a START edge in them sets REFUSED and runs nothing; ``sequencer_sim`` has the
+  start-up cases and ``tests/cases/seq_short_startup.patch`` shows that a two-clock
+  count fails it. The channel benches no longer preset VH and raise START at 21.2 us,
+  for the first clock taken; ``pulse_fs_20us`` at ss read +0.9217 % that way against
+  +0.921 % with the preset.
+- **Cold start took 170 us at ss.** The first ``power_up`` run ramped both supplies in
+  1 us and released RST_N 0.7 us later. At ss on the extracted core the pulse read
+  -100 % with START 31 us after the ramp (the integrator saw no replica current, so the
+  comparator stopped the anodic phase at once) and +20 % (a timeout) with START 41 to
+  71 us after it. On the schematic core vbn reached its level only about 18 us after
+  the ramp, the replica ladders' tops sat at 0.59 V against 0.26 V until about 50 us,
+  and the source replica's VDD mirror gates were still moving at 100 us. With RST_N
+  moved, the pulse read +8.55 % with RST_N about 100 us after the ramp, +1.04 % at 130
+  us, +0.80 % at 150 us and its settled +0.922 % from 170 us. Fixed by the power-on
+  reset: RST_N low for 300 us after the supplies are in range, stated in the datasheet
+  and run by ``power_up`` at every corner. Pre-biasing the replica mirrors during reset
+  would shorten it and is not built.
 
 Benches
 -------
@@ -228,9 +249,10 @@ Offset storage and the drawn core
   benches started the pulse 8.2 us after power-up, which gave 0.36 % at tt on the
   extracted core. The channel therefore needs about 6 us after power-up before its first
   START. A switch from VH to SUM during reset would remove that wait, and is not drawn.
-  The channel benches now set VH to 0.6 V at the operating point (``.ic`` in
-  ``benches/channel.inc``) and start the pulse at 4.2 us, which gave the same imbalance
-  to five digits at tt and ss (0.3635 % and 0.6266 %) for 7 % less CPU time a run.
+  The channel benches then set VH to 0.6 V at the operating point and started the pulse
+  at 4.2 us, which gave the same imbalance to five digits at tt and ss (0.3635 % and
+  0.6266 %) for 7 % less CPU time a run; the sequencer now enforces the wait (see
+  Control and sequencer), and the preset is gone.
 - **Layout DRC.** Via1 pads lacked the extra 30 nm of metal on one axis (8,370 Magic
   errors), a MIM top-plate via3 sat within 1.34 um of the capacitor, met3 pads at the
   trunk stacks were under the minimum area, and met3 did not enclose via2 by 25 nm. Each

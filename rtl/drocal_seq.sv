@@ -27,9 +27,15 @@ module drocal_seq (
   // Largest charge the integrator holds, in LSB-clocks
   localparam int unsigned MaxCharge = 63 * 50;
 
+  // Clocks after RST_N before the first START is taken. The comparator's storage loop
+  // brings VH from the VDD rail to its stored level in 12.8 us at ss (vh_startup).
+  localparam int unsigned ReadyClocks = 20;
+
   // Drain follows an anodic phase ended by its limit. The source is already off there, and
   // the state waits the synchronizer's two clocks for a stop latched just before the limit.
+  // Starting follows reset: idle, with BUSY high, until the storage loop has settled.
   typedef enum logic [2:0] {
+    Starting,
     Idle,
     Release,
     Hold,
@@ -77,7 +83,9 @@ module drocal_seq (
     launch = 1'b0;
     skip   = 1'b0;
     refuse = 1'b0;
-    if (state == Idle && start && !start_q) begin
+    if (state == Starting && start && !start_q) begin
+      refuse = 1'b1;
+    end else if (state == Idle && start && !start_q) begin
       if (code != '0 && cw != '0) begin
         if (charge <= MaxCharge) launch = 1'b1;
         else refuse = 1'b1;
@@ -122,6 +130,7 @@ module drocal_seq (
   always_comb begin
     state_next = state;
     case (state)
+      Starting: if (count + 1'b1 >= ReadyClocks) state_next = Idle;
       Idle:    if (launch) state_next = Release;
       Release: if (abort) state_next = Idle; else state_next = Hold;
       Hold:    if (abort) state_next = Idle; else state_next = Cathodic;
@@ -143,7 +152,7 @@ module drocal_seq (
   // The count runs on from Anodic into Drain, so AW is the count less two in both.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= Idle;
+      state <= Starting;
       count <= '0;
     end else begin
       state <= state_next;
@@ -209,15 +218,15 @@ module drocal_seq (
   // Registered from the next state, so no decode glitch reaches the analog switches.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      busy    <= 1'b0;
+      busy    <= 1'b1;
       int_rst <= 1'b1;
       th_trk  <= 1'b1;
       cath    <= 1'b0;
       anod    <= 1'b0;
     end else begin
       busy    <= state_next != Idle;
-      int_rst <= state_next == Idle;
-      th_trk  <= state_next == Idle || state_next == Release;
+      int_rst <= state_next == Idle || state_next == Starting;
+      th_trk  <= state_next == Idle || state_next == Starting || state_next == Release;
       cath    <= state_next == Cathodic;
       anod    <= state_next == Anodic;
     end

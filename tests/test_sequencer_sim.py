@@ -83,6 +83,13 @@ def test_bench_counts_a_one_flop_synchronizer(tmp_path):
     assert figures["x_after_reset"] == 0
 
 
+def test_bench_counts_a_short_start_up(tmp_path):
+    code, figures, log = run_bench(tmp_path, "seq_short_startup.patch")
+    assert code == 0, log
+    assert figures["failures"] > 0
+    assert figures["x_after_reset"] == 0
+
+
 def test_reset_test_counts_unknown_status(tmp_path):
     code, figures, log = run_bench(tmp_path, "seq_unknown_status.patch")
     assert code == 0, log

@@ -24,7 +24,10 @@ module drocal_seq_ref (
     output logic [7:0] aw
 );
 
-  typedef enum {Waiting, Releasing, Holding, Sinking, Pausing, Sourcing, Draining} phase_t;
+  // Clocks from RST_N to the first START taken, while the storage loop settles
+  localparam int WarmUp = 20;
+
+  typedef enum {Warming, Waiting, Releasing, Holding, Sinking, Pausing, Sourcing, Draining} phase_t;
 
   phase_t phase;
   int     elapsed;       // clocks since the phase began
@@ -66,6 +69,18 @@ module drocal_seq_ref (
     start_before = start === 1'b1;
 
     case (phase)
+      // A START edge before the channel is ready runs nothing and is reported as refused.
+      Warming: begin
+        if (rising) begin
+          stopped = 1'b0;
+          timeout = 1'b0;
+          refused = 1'b1;
+          aw      = '0;
+        end
+        elapsed++;
+        if (elapsed == WarmUp) enter(Waiting);
+      end
+
       Waiting:
         if (rising) begin
           stopped = 1'b0;
@@ -137,7 +152,7 @@ module drocal_seq_ref (
 
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase        = Waiting;
+      phase        = Warming;
       elapsed      = 0;
       amplitude    = 0;
       start_before = 1'b1;
@@ -150,8 +165,8 @@ module drocal_seq_ref (
     end
 
     busy    = phase != Waiting;
-    int_rst = phase == Waiting;
-    th_trk  = phase == Waiting || phase == Releasing;
+    int_rst = phase == Waiting || phase == Warming;
+    th_trk  = phase == Waiting || phase == Warming || phase == Releasing;
     cath    = phase == Sinking;
     anod    = phase == Sourcing;
     code_q  = amplitude;

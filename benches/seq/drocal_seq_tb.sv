@@ -9,6 +9,7 @@ module drocal_seq_tb;
   localparam int  PulseClocks = 1000;
   localparam int  RandomSequences = 400;
   localparam int  ShownFailures = 20;
+  localparam int  ReadyClocks = 20;   // start-up clocks after RST_N
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -268,6 +269,23 @@ module drocal_seq_tb;
     expect_that(pulses == earlier + added, $sformatf("%0d pulses, not %0d", pulses - earlier, added));
   endtask
 
+  // RESET AND START-UP
+  // RST_N is low for one clock and rises on a falling clock edge.
+  task automatic reset_pulse();
+    rst_n = 1'b0;
+    tick();
+    rst_n = 1'b1;
+  endtask
+
+  // Clocks after RST_N with BUSY high, as a host polling BUSY sees them.
+  task automatic wait_ready(output int waited);
+    waited = 0;
+    while (d_busy === 1'b1 && waited < PulseClocks) begin
+      tick();
+      waited++;
+    end
+  endtask
+
   // ABORT AT A GIVEN DRIVER CLOCK
   // ABORT raised d clocks after START is sampled at edge d + 1: 1 in release, 2 in hold,
   // 2 + k ends the cathodic phase after k clocks.
@@ -293,6 +311,73 @@ module drocal_seq_tb;
 
     tick(3);
     rst_n = 1'b1;
+
+    // START-UP
+    begin_case("BUSY high for the start-up clocks");
+    reset_pulse();
+    wait_ready(held);
+    expect_that(held == ReadyClocks, $sformatf("BUSY high for %0d clocks", held));
+    expect_status(0, 0, 0, 0);
+
+    // A START rising with RST_N counts as held through reset.
+    begin_case("START rising with RST_N");
+    earlier = pulses;
+    reset_pulse();
+    run_pulse(63, 20, 5, 4, 20.3);
+    expect_pulses(earlier, 0);
+    expect_status(0, 0, 0, 0);
+
+    // START is sampled at the rising edge after the driver clock at.
+    for (int at = 1; at < ReadyClocks; at++) begin
+      begin_case($sformatf("START in start-up clock %0d", at + 1));
+      earlier = pulses;
+      reset_pulse();
+      tick(at);
+      run_pulse(63, 20, 5, 4, 20.3);
+      expect_pulses(earlier, 0);
+      expect_status(0, 0, 1, 0);
+    end
+
+    begin_case("START on the first accepted clock");
+    earlier = pulses;
+    reset_pulse();
+    tick(ReadyClocks);
+    run_pulse(63, 20, 5, 4, 20.3);
+    expect_pulses(earlier, 1);
+    expect_status(1, 0, 0, 20);
+
+    begin_case("START as soon as BUSY falls");
+    earlier = pulses;
+    reset_pulse();
+    wait_ready(held);
+    run_pulse(40, 12, 0, 10, 12.6);
+    expect_pulses(earlier, 1);
+    expect_status(1, 0, 0, 12);
+
+    begin_case("START raised in the start-up and held past it");
+    earlier = pulses;
+    reset_pulse();
+    tick(5);
+    set_pulse(63, 20, 5, 4, 20.3);
+    start = 1'b1;
+    tick(ReadyClocks + 10);
+    start = 1'b0;
+    tick();
+    expect_pulses(earlier, 0);
+    expect_status(0, 0, 1, 0);
+    run_pulse(63, 20, 5, 4, 20.3);
+    expect_pulses(earlier, 1);
+    expect_status(1, 0, 0, 20);
+
+    begin_case("reset in the start-up");
+    earlier = pulses;
+    reset_pulse();
+    tick(ReadyClocks - 2);
+    reset_pulse();
+    wait_ready(held);
+    expect_that(held == ReadyClocks, $sformatf("BUSY high for %0d clocks", held));
+    run_pulse(63, 20, 5, 4, 20.3);
+    expect_pulses(earlier, 1);
 
     begin_case("balanced 20-clock pulse");
     run_pulse(63, 20, 5, 4, 20.3);
@@ -463,7 +548,7 @@ module drocal_seq_tb;
     rst_n  = 1'b0;
     tick(2);
     rst_n  = 1'b1;
-    tick(10);
+    tick(ReadyClocks + 10);
     expect_pulses(earlier, 0);
     start = 1'b0;
 
@@ -475,7 +560,7 @@ module drocal_seq_tb;
     tick();
     rst_n = 1'b1;
     expect_status(0, 0, 0, 0);
-    tick();
+    wait_ready(held);
     run_pulse(63, 20, 5, 4, 20.3);
     expect_status(1, 0, 0, 20);
 

@@ -146,11 +146,16 @@ The channel benches run ngspice at reltol 3e-4 with the time step capped at 100 
 the default reltol of 1e-3 the stop moved by up to 16 ns with the time-step grid, and the
 imbalance by up to 0.09 pp; at 3e-4 the same pulse agrees within 0.001 pp for step caps
 from 10 to 250 ns (Design failures, Benches). The notes in doc/ hold the Architecture notes, the Design
-review with its coverage, the Design failures, the Crossings and the datasheet. The
-channel needs 8 us after power-up before its first START, while the comparator's storage
-loop pulls VH from its start-up level (5.8 us at tt from a free VH). The sequencer does
-not enforce it yet. The channel benches therefore preset VH at the operating point and
-start the pulse at 4.2 us.
+review with its coverage, the Design failures, the Crossings and the datasheet.
+
+Start-up: RST_N must stay low for 300 us after both supplies are in range, while the
+output stage's bias and replicas settle (170 us at ss after a 1 us ramp, from runs of
+`power_up` with RST_N moved, extracted core). After RST_N rises the sequencer keeps BUSY
+high for 20 clocks, 20 us at 1 MHz, while the comparator's storage loop brings VH to its
+stored level (12.8 us from the VDD rail at ss, `vh_startup`); a START edge in those
+clocks runs nothing and sets REFUSED. The channel benches start from a free VH and raise
+START for the first clock that the sequencer takes, and `power_up` runs the whole
+start-up, supply ramp included, at every corner.
 
 ## Commands
 

@@ -41,27 +41,27 @@ microvolt of lead is a fixed charge, which on a bit-0 pulse of 4 us is 0.14 %.
 
 The loop slews at about 0.17 V/us at tt and 0.085 V/us at ss. From VH at the VDD rail,
 the farthest a free VH can start, it settles within 0.1 mV 12.8 us after RST_N at ss
-(``vh_startup``, extracted core). The sequencer therefore keeps BUSY high and refuses
-START for 20 clocks after RST_N, and the channel benches start from a free VH and raise
-START for the first clock that the sequencer takes. Between pulses the loop corrects
-only a few millivolts, well within one idle clock.
+(``vh_startup`` of 294b80a, extracted core). The sequencer therefore keeps BUSY high and
+refuses START for 20 clocks after RST_N, and the channel benches start from a free VH
+and raise START for the first clock that the sequencer takes. Between pulses the loop
+corrects only a few millivolts, well within one idle clock.
 
 Start-up
 --------
 
-A supply ramp leaves the output stage far from its operating point. The IREF_N loop's
-25 pF dominant-pole MIM charges from about 4 uA, so vbn reaches its level about 18 us
-after a 1 us ramp at ss (``power_up`` at ss on the schematic core, probed). The replica
-cascodes' gate vcn rises sooner, so the replica ladders' tops and rungs charge to about
-0.5 V from SUM and DUMP, and the source replica's VDD mirror gates follow VDD up. All of
-them recover at the replica currents, 16 nA a unit at the LSB, into about 7 pF of gate a
-mirror unit. A full-scale pulse after a 1 us
-ramp at ss on the extracted core is +8.55 % with RST_N about 100 us after the ramp and
-reaches its settled +0.922 % from about 170 us (``power_up`` with RST_N moved). The
-power-on reset must therefore hold RST_N low for 300 us after the supplies are in range,
-which the datasheet states and the ``power_up`` row runs at every corner. The 20 clocks
-after RST_N cover the storage loop after any reset, and the power-on reset covers the
-output stage.
+A supply ramp leaves the output stage far from its operating point. The IREF_N loop's 25
+pF dominant-pole MIM charges from about 4 uA, so vbn reaches its level about 18 us after
+a 1 us ramp at ss (a power-up run on the schematic core with RST_N 0.7 us after the
+ramp, probed). The replica cascodes' gate vcn rises sooner, so the replica ladders' tops
+and rungs charge to about 0.5 V from SUM and DUMP, and the source replica's VDD mirror
+gates follow VDD up. All of them recover at the replica currents, 16 nA a unit at the
+LSB, into about 7 pF of gate a mirror unit. A full-scale pulse after a 1 us ramp at ss
+on the extracted core is +8.55 % with RST_N about 100 us after the ramp and reaches its
+settled +0.922 % from about 170 us (direct runs of ``power_up`` of 294b80a with RST_N
+moved). The power-on reset must therefore hold RST_N low for 300 us after the supplies
+are in range, which the datasheet states and the ``power_up`` row runs at every corner.
+The 20 clocks after RST_N cover the storage loop after any reset, and the power-on reset
+covers the output stage.
 
 Output stage switching
 ----------------------

@@ -197,11 +197,11 @@ the 21st rising clock edge after RST_N, the first after BUSY falls.
    * - VH settling from the VDD rail to within 0.1 mV, from RST_N, ss
      - 12.8
      - us
-     - ``vh_startup``, extracted core, run of the working tree on the 0f45a4d extraction
-   * - Power-on reset after a 1 us supply ramp, ss: a full-scale 20 us pulse started 20.5 us after RST_N reads +8.55 % with RST_N at 100 us, +1.04 % at 130 us, +0.80 % at 150 us, and +0.922 %, its settled value, from 170 us on
+     - ``vh_startup`` of 294b80a at ss, run directly in ngspice on the extraction of the 0f45a4d CI run
+   * - Power-on reset after a 1 us supply ramp: at ss a full-scale 20 us pulse started 20.5 us after RST_N reads +8.55 % with RST_N about 100 us after the ramp, +1.04 % at 130 us, +0.80 % at 150 us, and +0.922 %, its settled value, from 170 us on
      - 300
      - us
-     - ``power_up`` with RST_N moved, extracted core, runs of the working tree on the 0f45a4d extraction
+     - ``power_up`` of 294b80a at ss with RST_N moved, run directly in ngspice on the extraction of the 0f45a4d CI run
 
 Electrical characteristics
 --------------------------

@@ -149,13 +149,14 @@ from 10 to 250 ns (Design failures, Benches). The notes in doc/ hold the Archite
 review with its coverage, the Design failures, the Crossings and the datasheet.
 
 Start-up: RST_N must stay low for 300 us after both supplies are in range, while the
-output stage's bias and replicas settle (170 us at ss after a 1 us ramp, from runs of
-`power_up` with RST_N moved, extracted core). After RST_N rises the sequencer keeps BUSY
-high for 20 clocks, 20 us at 1 MHz, while the comparator's storage loop brings VH to its
-stored level (12.8 us from the VDD rail at ss, `vh_startup`); a START edge in those
-clocks runs nothing and sets REFUSED. The channel benches start from a free VH and raise
-START for the first clock that the sequencer takes, and `power_up` runs the whole
-start-up, supply ramp included, at every corner.
+output stage's bias and replicas settle (170 us at ss after a 1 us ramp, from direct
+runs of `power_up` of 294b80a with RST_N moved, extracted core of the 0f45a4d CI run).
+After RST_N rises the sequencer keeps BUSY high for 20 clocks, 20 us at 1 MHz, while the
+comparator's storage loop brings VH to its stored level (12.8 us from the VDD rail at
+ss, a direct run of `vh_startup` of 294b80a); a START edge in those clocks runs nothing
+and sets REFUSED. The channel benches start from a free VH and raise START for the first
+clock that the sequencer takes, and `power_up` runs the whole start-up, supply ramp
+included, at every corner.
 
 ## Commands
 

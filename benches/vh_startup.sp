@@ -11,9 +11,11 @@ Comparator storage loop start-up from VH at the VDD rail
 
 * VH AT A RAIL
 * The hold is open at the operating point, so a free VH can sit anywhere between the
-* rails. The VDD rail is farthest from the stored level, about 0.6 V. START never comes;
-* the sequencer keeps the hold tracking from reset on.
-.ic v(xdut.xcore.vh)={vdd}
+* rails. The VDD rail is farthest from the stored level, about 0.6 V. SUM starts near
+* VREF, where the OTA holds it, since the hold capacitor would otherwise carry VH's
+* preset into SUM at the operating point and VH would fall with SUM (at ff). START never
+* comes; the sequencer keeps the hold tracking from reset on.
+.ic v(xdut.xcore.vh)={vdd} v(xdut.xcore.sum)=0.6
 .param t_rstn=0.705u
 
 .save v(xdut.xcore.vh) v(xdut.xcore.sum)

@@ -39,12 +39,16 @@ after the VH switch has opened, because TRKB leads TRK by 50 to 70 ps from the c
 block's drivers. The transconductor's halves are equal, so STOP has no lead: every
 microvolt of lead is a fixed charge, which on a bit-0 pulse of 4 us is 0.14 %.
 
-The loop slews at about 0.17 V/us at tt and 0.085 V/us at ss. From VH at the VDD rail,
-the farthest a free VH can start, it settles within 0.1 mV 12.8 us after RST_N at ss
-(``vh_startup`` of 294b80a, extracted core). The sequencer therefore keeps BUSY high and
-refuses START for 20 clocks after RST_N, and the channel benches start from a free VH
-and raise START for the first clock that the sequencer takes. Between pulses the loop
-corrects only a few millivolts, well within one idle clock.
+From VH at the VDD rail, the farthest a free VH can start, with SUM at VREF, the loop
+slews at about 0.12 V/us at tt and 0.09 V/us at ss into the 9.1 pF hold capacitor and
+settles within 0.1 mV 11.96 us after RST_N at ss, 9.52 us at tt and 6.86 us at ff
+(direct runs of ``vh_startup`` on the extraction of the CI run). Without the SUM preset,
+the slow_low_rc crossing and ss at 70 C had settled within 10 and 9 us of t = 0 (direct
+runs of the ``pulse_fs_20us`` deck of 0f45a4d with VH preset to VDD and no START),
+sooner than ss. The sequencer therefore keeps BUSY high and refuses START for 20 clocks
+after RST_N, and the channel benches start from a free VH and raise START for the first
+clock that the sequencer takes. Between pulses the loop corrects only a few millivolts,
+well within one idle clock.
 
 Start-up
 --------
@@ -362,5 +366,7 @@ model, the flow, ``abort_balance`` and the split of ``compliance`` from ``droop`
 clean-clone run of commit 6ba718a took 378 CPU-minutes and 122 min on 8 cores, on a
 machine where a full-scale 20 us pulse then took about 150 s. With the channel benches
 at reltol 3e-4 and a 100 ns step cap (79 s a pulse), the run of commit 297124a took 328
-CPU-minutes and 52 min. The budget of 200 CPU-minutes is not met, and the pulse runs
+CPU-minutes and 52 min. With the sequencer's start-up wait before every pulse and the
+``power_up`` and ``vh_startup`` benches, the run of commit f1b6aca took 396
+CPU-minutes and 59 min. The budget of 200 CPU-minutes is not met, and the pulse runs
 (ripple, mismatch, the corners, the model) are most of it.

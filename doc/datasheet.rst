@@ -12,7 +12,7 @@ stage runs from 4.5 to 5.5 V, the rest from 1.71 to 1.89 V, and there is no trim
 
 Every figure below names the run that made it and says whether it comes from the
 extracted layout of the drawn core, the schematic, or the model. Unless a row says
-otherwise it comes from one clean-clone run of ``.ci/run`` on commit 297124a (the CI
+otherwise it comes from one clean-clone run of ``.ci/run`` on commit f1b6aca (the CI
 run) and its ``signoff run signoff/drocal.toml``, where the channel benches simulate the merged
 extraction of drocal_core with the schematics of drocal_bias and drocal_ctl and the
 sequencer RTL. Minimum, typical and maximum are taken over the corners tt (1.8 V, 5.0 V,
@@ -166,8 +166,8 @@ anodic phase follow. ABORT during the reset release or the hold ends the pulse w
 current and STOPPED set, and ABORT in the gap or the anodic phase changes nothing.
 RST_N is the power-on reset. Low during a pulse, it returns the sequencer to idle at
 once and turns both legs off, and whatever charge the pulse has delivered stays on the
-electrode. START is ignored while BUSY is high, and a START held high through reset
-starts nothing.
+electrode. START is ignored while a pulse runs, a START edge in the 20 clocks after
+RST_N sets REFUSED (see Start-up), and a START held high through reset starts nothing.
 
 Start-up
 --------
@@ -194,10 +194,14 @@ the 21st rising clock edge after RST_N, the first after BUSY falls.
      - 20
      - clocks
      - sequencer RTL; ``sequencer_sim`` start-up cases
-   * - VH settling from the VDD rail to within 0.1 mV, from RST_N, ss
-     - 12.8
+   * - VH settling from the VDD rail to within 0.1 mV with SUM at VREF, from RST_N, ss (9.52 at tt, 6.86 at ff)
+     - 11.96
      - us
-     - ``vh_startup`` of 294b80a at ss, run directly in ngspice on the extraction of the 0f45a4d CI run
+     - ``vh_startup`` with its SUM preset, run directly in ngspice on the CI run's extraction
+   * - BUSY high after RST_N on transistors, every corner
+     - 19.81
+     - us
+     - ``power_up``, extracted core
    * - Power-on reset after a 1 us supply ramp: at ss a full-scale 20 us pulse started 20.5 us after RST_N reads +8.55 % with RST_N about 100 us after the ramp, +1.04 % at 130 us, +0.80 % at 150 us, and +0.922 %, its settled value, from 170 us on
      - 300
      - us
@@ -232,13 +236,13 @@ specification's rows hold its magnitude.
      - uA
      - ``bit_weights`` at tt, extracted core
    * - Imbalance, full scale, 20 us a phase (signed)
-     - +0.507
+     - +0.504
      - +0.643
      - +0.921
      - %
      - ``pulse_fs_20us``, extracted core
    * - Imbalance, full scale, 50 us a phase (signed)
-     - +0.162
+     - +0.161
      - +0.258
      - +0.431
      - %
@@ -250,7 +254,7 @@ specification's rows hold its magnitude.
      - %
      - ``pulse_fs_20us``, extracted core
    * - Imbalance, aborted after 10 of 20 cathodic clocks (signed)
-     - +1.029
+     - +1.023
      - +1.240
      - +1.700
      - %
@@ -261,6 +265,12 @@ specification's rows hold its magnitude.
      -
      - %
      - ``two_pulse``, extracted core
+   * - Imbalance, full scale, 20 us, after a 1 us supply ramp and a 300 us power-on reset, VH free, START on the first clock taken (signed)
+     - +0.504
+     - +0.643
+     - +0.922
+     - %
+     - ``power_up``, extracted core
    * - Imbalance, each bit alone for 4 us, worst bit, tt
      -
      - 7.54
@@ -269,7 +279,7 @@ specification's rows hold its magnitude.
      - ``bit_weights``, extracted core
    * - Imbalance shift, 100 mVpp 1 MHz square ripple on VDD, worst of 40 phases, tt
      -
-     - 0.228
+     - 0.245
      -
      - pp
      - ``ripple``, extracted core
@@ -420,11 +430,11 @@ At code 63 and 20 us the terms in the CI run were:
    * - Transistors, signed
      - +0.643
      - +0.921
-     - +0.507
+     - +0.504
    * - Model error (pp)
      - 0.034
      - 0.024
-     - 0.060
+     - 0.063
    * - Noise sigma, estimate
      - 0.098
      - 0.101

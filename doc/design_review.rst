@@ -492,7 +492,7 @@ The third finding is fixed; the first two are open and stand in ``signoff/pendin
      - serious
      - The sequencer keeps BUSY high for 20 clocks after RST_N, and a START edge in
        them runs nothing and sets REFUSED. The count is set from VH's settling from the
-       VDD rail at ss, 12.8 us. The power-up run with a supply ramp then showed that the
+       VDD rail at ss, 11.96 us. The power-up run with a supply ramp then showed that the
        output stage's replicas need 170 us at ss, so the datasheet asks for RST_N low
        300 us after the supplies are in range.
      - ``sequencer_sim`` start-up cases; ``power_up_balance`` and ``startup_busy``

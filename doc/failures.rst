@@ -205,6 +205,12 @@ Control and sequencer
   reset: RST_N low for 300 us after the supplies are in range, stated in the datasheet
   and run by ``power_up`` at every corner. Pre-biasing the replica mirrors during reset
   would shorten it and is not built.
+- **Storage start-up bench at ff read 0.16 us.** ``vh_startup`` preset VH to VDD only,
+  and at ff the operating point carried SUM up with it through the hold capacitor, so
+  VH fell with SUM once the OTA pulled SUM back, and the CI run of f1b6aca read
+  0.16 us at ff (12.75 us at ss, 5.85 us at tt). The bench now presets SUM to 0.6 V as
+  well, near VREF where the OTA holds it: 11.96 us at ss, 9.52 us at tt and 6.86 us at
+  ff (direct runs on that run's extraction).
 
 Benches
 -------
@@ -436,8 +442,14 @@ Benches
   were tried and not kept (see above), and a run that ends soon after STOPPED would
   save about 4 % a pulse but would no longer measure a missed stop whole.
 
-  What stays: the ripple bench's 40 rippled and 8 unrippled pulses (about 92 CPU-minutes
-  alone, more with eight runs at once), the 23 pulses of ``pulse_fs_20us`` (about 31),
+  The sequencer's start-up then moved every channel pulse's START from 4.2 to 21.2 us,
+  and ``power_up`` and ``vh_startup`` came in: the clean-clone run of commit f1b6aca
+  took 396 CPU-minutes and 59 min. An unrippled pulse costs 3 s more, a rippled one
+  30 s more (153 s), since the ripple on VDD runs through the wait.
+
+  What stays: the ripple bench's 40 rippled and 8 unrippled pulses (about 113 CPU-minutes
+  alone at f1b6aca, more with eight runs at once), the 23 pulses of ``pulse_fs_20us``
+  (about 31),
   the model's pulses and block runs (about 10), and the drawn core's DRC, LVS and
   extraction (32, 8.5 and 7.7 min of wall time in that run) already come to about 200
   before the other benches, the flow and the build. The rows and their phases and

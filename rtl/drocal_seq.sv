@@ -28,7 +28,7 @@ module drocal_seq (
   localparam int unsigned MaxCharge = 63 * 50;
 
   // Clocks after RST_N before the first START is taken. The comparator's storage loop
-  // brings VH from the VDD rail to its stored level in 12.8 us at ss (vh_startup).
+  // brings VH from the VDD rail to its stored level in 12.0 us at ss (vh_startup).
   localparam int unsigned ReadyClocks = 20;
 
   // Drain follows an anodic phase ended by its limit. The source is already off there, and

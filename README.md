@@ -52,7 +52,7 @@ connects the core with the bias, the control block and the sequencer.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 297124a (the
+The figures below come from one run of `.ci/run` on a clean clone of commit f1b6aca (the
 "CI run"), where `signoff run signoff/drocal.toml` simulated every channel bench with the
 merged extraction of the drawn core (drocal_core) and the schematics of drocal_bias and
 drocal_ctl. Block benches of the output stage, integrator, hold and comparator simulate
@@ -66,7 +66,7 @@ The datasheet (doc/datasheet.rst) gives minimum, typical and maximum over the co
 | Imbalance, 1 mA for 20 us, typical | at most 1 % | 0.643 % | tt | extracted core, pulse_fs_20us |
 | Imbalance, full scale for 20 us | at most 2.5 % | 0.921 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
 | Imbalance, worst of 20 mismatch samples | at most 4 % | 1.354 % (mean +0.62 %, sigma 0.47 %) | tt | extracted core, pulse_fs_20us |
-| Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.228 pp | tt, worst of 8 phases with 25 ns steps (0.5) | extracted core, ripple |
+| Imbalance shift, 100 mVpp 1 MHz ripple on VDD | at most 0.5 pp | 0.245 pp | tt, worst of 8 phases with 25 ns steps (0.0) | extracted core, ripple |
 | Main function, full scale for 50 us, typical | at most 1 % | 0.258 % | tt | extracted core, pulse_fs_50us |
 | Main function, full scale for 50 us | at most 2.5 % | 0.431 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_50us |
 | Imbalance at every corner, stretch | at most 1 % | 0.921 % | worst of tt, ss, ff (ss) | extracted core, pulse_fs_20us |
@@ -76,10 +76,10 @@ The datasheet (doc/datasheet.rst) gives minimum, typical and maximum over the co
 | Bias start-up, 1 us and 100 us ramps | started | started | tt, ss, ff | schematic, bias_startup |
 | VDD quiescent current | at most 80 uA | 57.4 uA | tt | extracted core, idle |
 | VHV quiescent current | none | 334 uA | tt | extracted core, idle |
-| Model against transistors, full scale for 20 us | at most 0.5 pp | 0.060 pp (0.034 at tt, 0.024 at ss) | worst of tt, ss, ff (ff) | extracted core, model |
-| Sequencer self-checking bench, failures | 0 | 0 of 438 cases | one run | Icarus RTL, sequencer_sim |
+| Model against transistors, full scale for 20 us | at most 0.5 pp | 0.063 pp (0.034 at tt, 0.024 at ss) | worst of tt, ss, ff (ff) | extracted core, model |
+| Sequencer self-checking bench, failures | 0 | 0 of 463 cases | one run | Icarus RTL, sequencer_sim |
 | Sequencer outputs unknown after reset | 0 | 0 | one run | Icarus RTL, sequencer_sim |
-| Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 19.38 ns, 0.158 ns | one run | routed sky130hd block, sequencer_flow |
+| Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 19.38 ns, 0.145 ns | one run | routed sky130hd block, sequencer_flow |
 | Sequencer routing and antenna violations | 0 | 0 | one run | routed sky130hd block, sequencer_flow |
 
 The project's own rows check the design review's findings:
@@ -112,6 +112,9 @@ The project's own rows check the design review's findings:
 | Pulse aborted after 10 of 20 cathodic clocks | at most 2.5 % | 1.700 % (1.240 % at tt) | worst of tt, ss, ff (ss) | extracted core, abort_balance |
 | Each bit alone, worst imbalance | at most 10 % | 7.54 % (bit 0) | tt | extracted core, bit_weights |
 | Each bit alone, main current against its weight | within 5 % | 0.82 % | tt | extracted core, bit_weights |
+| Power-up: 1 us supply ramp, RST_N low 300 us, VH free, START on the first clock taken | at most 2.5 % | 0.922 % (0.643 % at tt) | worst of tt, ss, ff (ss) | extracted core, power_up |
+| BUSY high after RST_N, on transistors | 19 to 21 us | 19.81 us | tt, ss, ff | extracted core, power_up |
+| VH settling within 0.1 mV from the VDD rail, after RST_N | at most 16 us | 11.96 us (9.52 at tt, 6.86 at ff) | ss | extracted core, vh_startup (direct runs, see Start-up) |
 
 The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error,
 and matches its schematic in LVS, in signoff/drocal_core.toml, which also catches the
@@ -152,8 +155,9 @@ Start-up: RST_N must stay low for 300 us after both supplies are in range, while
 output stage's bias and replicas settle (170 us at ss after a 1 us ramp, from direct
 runs of `power_up` of 294b80a with RST_N moved, extracted core of the 0f45a4d CI run).
 After RST_N rises the sequencer keeps BUSY high for 20 clocks, 20 us at 1 MHz, while the
-comparator's storage loop brings VH to its stored level (12.8 us from the VDD rail at
-ss, a direct run of `vh_startup` of 294b80a); a START edge in those clocks runs nothing
+comparator's storage loop brings VH to its stored level (11.96 us from the VDD rail at
+ss, 9.52 at tt and 6.86 at ff, with SUM at VREF; direct runs of `vh_startup` with the
+SUM preset on the extraction of the CI run); a START edge in those clocks runs nothing
 and sets REFUSED. The channel benches start from a free VH and raise START for the first
 clock that the sequencer takes, and `power_up` runs the whole start-up, supply ramp
 included, at every corner.
@@ -191,24 +195,27 @@ signoff/pending, which lists every figure not yet met and every part not yet bui
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 0f45a4d, with `../shared` beside it, an empty HOME
-and nothing else on the machine, took 50 min on 8 cores and 321 CPU-minutes (user 317.2
-plus sys 3.7, measured with `time`), against the budget of 200 CPU-minutes and the
-120-minute limit (the run of 297124a behind the results above took 328 and 52 min). Its
-figures agree with that run's to the digits printed here. It exited 0, SIGNOFF OPEN on the channel with every miss on signoff/pending and the three planted
-faults caught, and SIGNOFF PASS on the drawn core. The time limit is met and the CPU
-budget is not; it stays on signoff/pending after three attempts (Design failures,
-Benches).
+`.ci/run` on a clean clone of commit f1b6aca, with `../shared` beside it, an empty HOME
+and nothing else on the machine, took 59 min on 8 cores and 396 CPU-minutes (user 392.2
+plus sys 3.8, measured with `time`), against the budget of 200 CPU-minutes and the
+120-minute limit. The run of 0f45a4d took 321 CPU-minutes and 50 min; since then every
+channel pulse waits for the sequencer's start-up and `power_up` and `vh_startup` were
+added. It exited 0, SIGNOFF OPEN on the channel with every miss on signoff/pending and
+the three planted faults caught, and SIGNOFF PASS on the drawn core. The time limit is
+met and the CPU budget is not; it stays on signoff/pending after three attempts (Design
+failures, Benches).
 
 | Part | Runs | One run, one thread |
 |---|---|---|
-| `ripple` | 8 unrippled and 40 rippled 20 us pulses | 79 s and 123 s |
-| `pulse_fs_20us` | 3 corners and 20 mismatch samples | 79 to 87 s |
-| `model` | a 20 us pulse and block runs, 3 corners | 195 to 226 CPU-s a corner, as printed |
-| drocal_core DRC, LVS, extraction | one each | 32, 9.2 and 8.4 min of wall time in the run of 0f45a4d |
+| `ripple` | 8 unrippled and 40 rippled 20 us pulses | 82 s and 153 s |
+| `pulse_fs_20us` | 3 corners and 20 mismatch samples | 82 s |
+| `power_up` | 3 corners, 300 us of power-on reset with the clock stopped | 145 s at ss |
+| `model` | a 20 us pulse and block runs, 3 corners | 201 CPU-s at tt, as printed |
+| drocal_core DRC, LVS, extraction | one each | 33.5, 9.2 and 8.4 min of wall time in the run of f1b6aca |
 
-The pulse times are direct ngspice runs of the CI run's decks at tt (ss and ff for the
-upper figure), with up to five other runs on the machine; with eight runs at once each
-takes about a third more CPU time. The ripple bench's 48 pulses are a third or more
+The pulse times are direct ngspice runs of the CI run's decks at tt (ss for `power_up`),
+three at once on the machine; with eight runs at once each takes about a third more CPU
+time. The ripple on VDD runs through the 21 us before START as well, so the start-up wait
+costs a rippled pulse 30 s and an unrippled one 3 s. The ripple bench's 48 pulses are a third or more
 of the whole. A run ends at the anodic bound (CW + TMO clocks), so a pulse whose
 comparator misses its stop is still measured whole.

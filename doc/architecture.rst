@@ -42,7 +42,7 @@ microvolt of lead is a fixed charge, which on a bit-0 pulse of 4 us is 0.14 %.
 From VH at the VDD rail, the farthest a free VH can start, with SUM at VREF, the loop
 slews at about 0.12 V/us at tt and 0.09 V/us at ss into the 9.1 pF hold capacitor and
 settles within 0.1 mV 11.96 us after RST_N at ss, 9.52 us at tt and 6.86 us at ff
-(direct runs of ``vh_startup`` on the extraction of the CI run). Without the SUM preset,
+(``vh_startup`` in the clean-clone CI run of 494ea17). Without the SUM preset,
 the slow_low_rc crossing and ss at 70 C had settled within 10 and 9 us of t = 0 (direct
 runs of the ``pulse_fs_20us`` deck of 0f45a4d with VH preset to VDD and no START),
 sooner than ss. The sequencer therefore keeps BUSY high and refuses START for 20 clocks

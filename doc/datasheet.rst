@@ -197,7 +197,7 @@ the 21st rising clock edge after RST_N, the first after BUSY falls.
    * - VH settling from the VDD rail to within 0.1 mV with SUM at VREF, from RST_N, ss (9.52 at tt, 6.86 at ff)
      - 11.96
      - us
-     - ``vh_startup`` with its SUM preset, run directly in ngspice on the CI run's extraction
+     - ``vh_startup``, extracted core, clean-clone CI run of 494ea17
    * - BUSY high after RST_N on transistors, every corner
      - 19.81
      - us

@@ -210,7 +210,8 @@ Control and sequencer
   VH fell with SUM once the OTA pulled SUM back, and the CI run of f1b6aca read
   0.16 us at ff (12.75 us at ss, 5.85 us at tt). The bench now presets SUM to 0.6 V as
   well, near VREF where the OTA holds it: 11.96 us at ss, 9.52 us at tt and 6.86 us at
-  ff (direct runs on that run's extraction).
+  ff (direct runs on that run's extraction, and the same in the clean-clone CI run of
+  494ea17).
 
 Benches
 -------
@@ -444,7 +445,7 @@ Benches
 
   The sequencer's start-up then moved every channel pulse's START from 4.2 to 21.2 us,
   and ``power_up`` and ``vh_startup`` came in: the clean-clone run of commit f1b6aca
-  took 396 CPU-minutes and 59 min. An unrippled pulse costs 3 s more, a rippled one
+  took 396 CPU-minutes and 59 min, and that of 494ea17 380 and 57 min. An unrippled pulse costs 3 s more, a rippled one
   30 s more (153 s), since the ripple on VDD runs through the wait.
 
   What stays: the ripple bench's 40 rippled and 8 unrippled pulses (about 113 CPU-minutes

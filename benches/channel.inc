@@ -8,11 +8,7 @@ vvhv vhv_src 0 {vhv}
 rvhv vhv_src vhv 0.5
 
 * ELECTRODE MODEL
-vamm elec e_tissue 0
-rt e_tissue e_interface 1k
-re e_interface e_return 10k
-ce e_interface e_return 100n
-rbench e_return e_mid 100
+.include electrode.inc
 vmid e_mid 0 {vhv/2}
 
 * CLOCK AND RESET

@@ -87,7 +87,7 @@ Pins
    * - BUSY
      - output
      - 1.8 V
-     - High for 20 clocks after RST_N rises, and from the accepted START to the end of the pulse
+     - High while RST_N is low and for 20 clocks after it rises, and from the accepted START to the end of the pulse
    * - STOPPED, TIMEOUT, REFUSED
      - output
      - 1.8 V

@@ -445,7 +445,7 @@ Benches
 
   The sequencer's start-up then moved every channel pulse's START from 4.2 to 21.2 us,
   and ``power_up`` and ``vh_startup`` came in: the clean-clone run of commit f1b6aca
-  took 396 CPU-minutes and 59 min, and that of 494ea17 380 and 57 min. An unrippled pulse costs 3 s more, a rippled one
+  took 396 CPU-minutes and 59 min, that of 494ea17 380 and 57 min, and that of 987d1d8 399 and 60 min. An unrippled pulse costs 3 s more, a rippled one
   30 s more (153 s), since the ripple on VDD runs through the wait.
 
   What stays: the ripple bench's 40 rippled and 8 unrippled pulses (about 113 CPU-minutes

@@ -114,7 +114,7 @@ The project's own rows check the design review's findings:
 | Each bit alone, main current against its weight | within 5 % | 0.82 % | tt | extracted core, bit_weights |
 | Power-up: 1 us supply ramp, RST_N low 300 us, VH free, START on the first clock taken | at most 2.5 % | 0.922 % (0.643 % at tt) | worst of tt, ss, ff (ss) | extracted core, power_up |
 | BUSY high after RST_N, on transistors | 19 to 21 us | 19.81 us | tt, ss, ff | extracted core, power_up |
-| VH settling within 0.1 mV from the VDD rail, after RST_N | at most 16 us | 11.96 us (9.52 at tt, 6.86 at ff) | ss | extracted core, vh_startup (CI run of 494ea17) |
+| VH settling within 0.1 mV from the VDD rail, after RST_N | at most 16 us | 11.96 us (9.52 at tt, 6.86 at ff) | ss | extracted core, vh_startup (CI runs of 494ea17 and 987d1d8) |
 
 The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error,
 and matches its schematic in LVS, in signoff/drocal_core.toml, which also catches the
@@ -195,17 +195,18 @@ signoff/pending, which lists every figure not yet met and every part not yet bui
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 494ea17, with `../shared` beside it, an empty HOME
-and nothing else on the machine, took 57 min on 8 cores and 380 CPU-minutes (user 376.2
-plus sys 3.9, measured with `time`), against the budget of 200 CPU-minutes and the
+`.ci/run` on a clean clone of commit 987d1d8, with `../shared` beside it, an empty HOME
+and nothing else on the machine, took 60 min on 8 cores and 399 CPU-minutes (user 394.9
+plus sys 4.0, measured with `time`), against the budget of 200 CPU-minutes and the
 120-minute limit. Its figures agree with those of the run of f1b6aca behind the results
-above to the digits printed here, and its `vh_startup` gives the storage start-up row.
-The run of f1b6aca took 396 CPU-minutes and 59 min, and that of 0f45a4d 321 and 50 min;
-since then every channel pulse waits for the sequencer's start-up and `power_up` and
-`vh_startup` were added. The run of 494ea17 exited 0, SIGNOFF OPEN on the channel with
-every miss on signoff/pending and the three planted faults caught, and SIGNOFF PASS on
-the drawn core. The time limit is met and the CPU budget is not; it stays on
-signoff/pending after three attempts (Design failures, Benches).
+above to the digits printed here, and its `vh_startup` gives the storage start-up row
+(as in the run of 494ea17, 380 CPU-minutes and 57 min). The run of f1b6aca took 396
+CPU-minutes and 59 min, and that of 0f45a4d 321 and 50 min; since then every channel
+pulse waits for the sequencer's start-up and `power_up` and `vh_startup` were added. The
+run of 987d1d8 exited 0, SIGNOFF OPEN on the channel with every miss on signoff/pending
+and the three planted faults caught, and SIGNOFF PASS on the drawn core. The time limit
+is met and the CPU budget is not; it stays on signoff/pending after three attempts
+(Design failures, Benches).
 
 | Part | Runs | One run, one thread |
 |---|---|---|

@@ -205,8 +205,13 @@ difference of the two signed figures as ``model_error_pp``.
        x the hold-to-trip time) to 1/(2 x the decision time), with kT/C of the hold
 
 Terms that depend on the code are carried between the two codes of the short pulses, the
-stop delay as a + b / sqrt(code), and every term scales with 1/(code x width) as a
-fixed charge would, so the same parameters serve the sweep over codes and widths.
+stop delay as a + b / sqrt(code). The copy ratio holds for every width, and every other
+term is a fixed charge that scales with 1/(code x width). The same parameters give the
+model's sweep over codes and widths, but the model is checked against transistor pulses
+only at full scale for 20 us at tt, ss and ff, at code 4 for 50 us and at code 63 for
+10 us. At low codes (1 to 3) and at the shortest widths the sweep does not match
+whole-channel pulses on the extracted core (tt, run outside CI), so there it is the model
+alone and not a prediction of the channel.
 
 In the CI run, at code 63 and 20 us (extracted core, percent of Qc):
 
@@ -248,7 +253,7 @@ In the CI run, at code 63 and 20 us (extracted core, percent of Qc):
    * - Transistors
      - +0.643
      - +0.921
-     - +0.507
+     - +0.504
    * - Noise sigma, estimate
      - 0.098
      - 0.101

@@ -69,21 +69,21 @@ Pins
      - 1.8 V
      - Power-on reset, active low; low for at least 300 us after both supplies are in range
    * - START
-     - input
+     - input, synchronous to CLK
      - 1.8 V
-     - A pulse starts on its rising edge, in idle
+     - Sampled on the rising edge of CLK. A rise sampled in idle starts a pulse
    * - ABORT
-     - input
+     - input, synchronous to CLK
      - 1.8 V
-     - Ends the cathodic phase early, and the pulse still balances
+     - Sampled on the rising edge of CLK. Ends the cathodic phase early, and the pulse still balances
    * - CODE[5:0]
-     - input
+     - input, synchronous to CLK
      - 1.8 V
-     - Amplitude, registered at START
+     - Amplitude, registered on the rising edge of CLK that samples START
    * - CW[7:0], IPD[7:0], TMO[7:0]
-     - input
+     - input, synchronous to CLK
      - 1.8 V
-     - Cathodic width, gap, and anodic margin, in clocks, registered at START
+     - Cathodic width, gap, and anodic margin, in clocks, registered on the rising edge of CLK that samples START
    * - BUSY
      - output
      - 1.8 V
@@ -96,6 +96,12 @@ Pins
      - output
      - 1.8 V
      - Anodic width in whole clocks before the stop, or the limit after a timeout
+
+START, ABORT, CODE, CW, IPD and TMO reach the sequencer's next-state logic and registers
+with no synchronizer, and a change near the rising edge of CLK can leave the state and
+the registered settings split. A source in another clock domain therefore needs its own
+synchronizer ahead of the pins, and CODE, CW, IPD and TMO must be stable at the edge
+that samples START.
 
 Operating conditions
 --------------------
@@ -292,7 +298,7 @@ specification's rows hold its magnitude.
    * - Model against transistors, 20 us full scale
      - 0.024
      - 0.034
-     - 0.060
+     - 0.063
      - pp
      - ``model``, extracted core
    * - Droop over 50 us, full scale
@@ -349,10 +355,16 @@ specification's rows hold its magnitude.
      -
      - uA
      - ``idle``, extracted core
-   * - Electrode current with VDD absent or ramping, tt
+   * - Electrode current outside the VHV ramp, VDD absent or ramping included, 10 us ramps in both orders, tt
      -
      -
      - 0.995
+     - uA
+     - ``supply_seq``, extracted core
+   * - Electrode current while VHV ramps in 10 us, both orders, tt, mostly the charging of the electrode node, which grows with a faster ramp
+     -
+     -
+     - 5.28
      - uA
      - ``supply_seq``, extracted core
    * - Bias start-up, 1 us and 100 us VDD ramps
@@ -362,7 +374,7 @@ specification's rows hold its magnitude.
      -
      - ``bias_startup``, schematic, tt, ss, ff
    * - Sequencer setup and hold slack, slow and fast Liberty, 5 % derate
-     - 0.158 (hold)
+     - 0.145 (hold)
      -
      - 19.38 (setup)
      - ns
@@ -461,11 +473,15 @@ Outside CI the model was checked against transistor pulses at two more points at
 Both ran from ``benches/model.py --code N --cw W`` at tt, outside CI, with the CI run's
 corner header and merged extraction of the drawn core (commit 297124a).
 
-The model predicts imbalance over every code and width. Figure 2 and Figure 3 plot its
-sweep (``doc/model_sweep.csv``, written by ``model/sweep.py`` from the CI run's model
-parameters at tt; ``make sweep`` writes it from a fresh model run). Fixed
-charges (the stop path and the edges) dominate short, weak pulses, so the imbalance
-rises as 1/(CODE x CW) below code 4 or 5 us.
+The model is checked against transistor pulses at these two points and at full scale for
+20 us at tt, ss and ff, and nowhere else. Figure 2 and Figure 3 plot its sweep over
+every code and width (``doc/model_sweep.csv``, written by ``model/sweep.py`` from the CI
+run's model parameters at tt; ``make sweep`` writes it from a fresh model run). At low
+codes (1 to 3) and at the shortest widths the sweep does not match whole-channel pulses
+on the extracted core (tt, run outside CI), in size and at some points in sign, so
+there the figures show the model alone and must not be read as the channel's
+imbalance. In the model the fixed charges (the stop path and the edges) dominate short,
+weak pulses, and its imbalance rises as 1/(CODE x CW) below code 4 or 5 us.
 
 Plots
 -----
@@ -478,12 +494,16 @@ Plots
 
 .. figure:: imbalance_code.png
 
-   Figure 2. Model imbalance against CODE at four cathodic widths, tt. From
+   Figure 2. Model imbalance against CODE at four cathodic widths, tt, the model alone.
+   It is checked against transistors only at code 63 for 10 and 20 us and code 4 for
+   50 us, and at codes 1 to 3 it does not match transistor pulses. From
    ``doc/plots.py sweep`` on ``doc/model_sweep.csv``.
 
 .. figure:: imbalance_width.png
 
-   Figure 3. Model imbalance against cathodic width at four codes, tt. From
+   Figure 3. Model imbalance against cathodic width at four codes, tt, the model alone.
+   It is checked against transistors only at code 63 for 10 and 20 us and code 4 for
+   50 us, and at the shortest widths it does not match transistor pulses. From
    ``doc/plots.py sweep``.
 
 .. figure:: mismatch.png

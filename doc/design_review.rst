@@ -498,3 +498,23 @@ The third finding is fixed; the first two are open and stand in ``signoff/pendin
      - ``sequencer_sim`` start-up cases; ``power_up_balance`` and ``startup_busy``
        (``power_up``: 1 us supply ramp, 300 us power-on reset, VH free, START on the
        first clock taken) and ``storage_startup`` (``vh_startup``) at every corner
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 8 26 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The model's sweep was claimed for every code and width but misses transistor
+       pulses at codes 1 to 3 and the shortest widths. Input timing and supply-ramp
+       times were unstated.
+     - moderate
+     - Claims narrowed, timing and ramps stated.
+     - documents only

@@ -105,9 +105,9 @@ The project's own rows check the design review's findings:
 | Integrator, hold and comparator current | at most 40 uA | 38.5 uA | ff | schematic, th_pedestal |
 | Hold pedestal, hold droop over 110 us | within 0.3 mV | -0.020 mV, 0.029 mV | ff | schematic, th_pedestal |
 | STOP to level-shifted source switch | at most 15 ns | 1.64 ns | ss | schematic, ctl_stop |
-| Electrode current, VDD absent and VDD ramp | at most 1 uA | 0.995 uA | tt, VDD first | extracted core, supply_seq |
-| Electrode current while VHV ramps | at most 10 uA | 5.28 uA | tt, VHV first | extracted core, supply_seq |
-| Highest 1.8 V net during the ramps | at most 1.95 V | 1.80 V | tt, both orders | extracted core, supply_seq |
+| Electrode current, VDD absent and a 10 us VDD ramp | at most 1 uA | 0.995 uA | tt, VDD first | extracted core, supply_seq |
+| Electrode current while VHV ramps in 10 us | at most 10 uA | 5.28 uA | tt, VHV first | extracted core, supply_seq |
+| Highest 1.8 V net during the 10 us ramps | at most 1.95 V | 1.80 V | tt, both orders | extracted core, supply_seq |
 | Second of two consecutive pulses | at most 2.5 % | 0.664 % | tt | extracted core, two_pulse |
 | Pulse aborted after 10 of 20 cathodic clocks | at most 2.5 % | 1.700 % (1.240 % at tt) | worst of tt, ss, ff (ss) | extracted core, abort_balance |
 | Each bit alone, worst imbalance | at most 10 % | 7.54 % (bit 0) | tt | extracted core, bit_weights |
@@ -130,10 +130,7 @@ against 3.40 % on the schematic, and is not met after three attempts. An aborted
 keeps the fixed charge of the stop path over half the cathodic charge, so it reads about
 twice the full 20 us pulse (1.24 % at tt, against the typical limit of 1 % that a 20 us
 pulse meets). A bit-0 pulse of 4 us is the most sensitive to fixed error at the
-comparator, since 10 % of it is 0.072 mV at VX. A code-2 pulse of 20 us read -0.33 % at
-tt and, over 20 mismatch samples run once by `make lowcode`, a sigma of 7.5 % and a
-worst of 18.4 %, because 1 mV at the comparator is 13.8 % of its charge (before the bias
-resistors changed to n-diffusion).
+comparator, since 10 % of it is 0.072 mV at VX.
 
 The imbalance model (model/drocal_model.py) sums named terms whose parameters come from
 block runs of the drawn core at the corner. At tt in the CI run the stop path gives
@@ -142,8 +139,11 @@ block runs of the drawn core at the corner. At tt in the CI run the stop path gi
 noise of the comparator and the integrator, from .noise, is an estimated sigma of 0.098 %.
 Outside CI the model agreed with transistors within 0.246 pp at code 4 and 50 us and
 0.059 pp at code 63 and 10 us (runs of `benches/model.py` at tt on the CI run's
-extraction), and doc/model_sweep.csv holds it over every code and width, from the CI
-run's model parameters at tt (`make sweep` makes it from a fresh model run).
+extraction), and it is checked at no other point. doc/model_sweep.csv holds the model
+alone over every code and width, from the CI run's model parameters at tt (`make sweep`
+makes it from a fresh model run). At low codes (1 to 3) and at the shortest widths the
+sweep does not match whole-channel pulses on the extracted core (tt, run outside CI), so
+it is no prediction of the channel there.
 
 The channel benches run ngspice at reltol 3e-4 with the time step capped at 100 ns. At
 the default reltol of 1e-3 the stop moved by up to 16 ns with the time-step grid, and the
@@ -173,7 +173,7 @@ included, at every corner.
 | `make signoff` | The sign-off run of the channel, as CI runs it |
 | `make crossings` | Each block's shortest bench at the crossings of the ranges, outside CI |
 | `make lowcode` | A 20-sample mismatch run of a code-2 pulse, outside CI |
-| `make sweep` | The imbalance model over every code and width, from a fresh model run at tt, into doc/model_sweep.csv |
+| `make sweep` | The imbalance model alone over every code and width, from a fresh model run at tt, into doc/model_sweep.csv |
 | `make flow` | The stock OpenROAD flow on the sequencer, into build/flow |
 | `make plots SAMPLES=...` | The datasheet's plots, from a fresh pulse at tt, the model sweep, the layout, and the mismatch samples of a sign-off run |
 

@@ -195,18 +195,19 @@ signoff/pending, which lists every figure not yet met and every part not yet bui
 
 ## Run time
 
-`.ci/run` on a clean clone of commit 987d1d8, with `../shared` beside it, an empty HOME
-and nothing else on the machine, took 60 min on 8 cores and 399 CPU-minutes (user 394.9
-plus sys 4.0, measured with `time`), against the budget of 200 CPU-minutes and the
-120-minute limit. Its figures agree with those of the run of f1b6aca behind the results
-above to the digits printed here, and its `vh_startup` gives the storage start-up row
-(as in the run of 494ea17, 380 CPU-minutes and 57 min). The run of f1b6aca took 396
-CPU-minutes and 59 min, and that of 0f45a4d 321 and 50 min; since then every channel
-pulse waits for the sequencer's start-up and `power_up` and `vh_startup` were added. The
-run of 987d1d8 exited 0, SIGNOFF OPEN on the channel with every miss on signoff/pending
-and the three planted faults caught, and SIGNOFF PASS on the drawn core. The time limit
-is met and the CPU budget is not; it stays on signoff/pending after three attempts
-(Design failures, Benches).
+`.ci/run` on a clean clone of commit bb457ca, with `../shared` beside it, an empty HOME
+and nothing else on the machine, took 34 min and 224 CPU-minutes (user 221.3 plus sys
+3.1, measured with `time`) on 8 cores of an AMD EPYC (as `lscpu` names it), against the
+budget of 200 CPU-minutes and the 120-minute limit. It exited 0, SIGNOFF OPEN on the
+channel with every miss on signoff/pending and the three planted faults caught, and
+SIGNOFF PASS on the drawn core, and its figures agree with those of the run of f1b6aca
+behind the results above to the digits printed here. Its circuits and benches are those
+of commit 987d1d8, whose run took 399 CPU-minutes (user 394.9 plus sys 4.0) and 60 min
+on 8 cores of another machine, whose processor was not recorded, so the difference is
+the machine's (earlier runs, machines not recorded: 396 CPU-minutes for f1b6aca, 380
+for 494ea17, and 321 for 0f45a4d before every channel pulse waited for the sequencer's
+start-up). The time limit is met and the CPU budget is not; it stays on signoff/pending
+after three attempts (Design failures, Benches).
 
 | Part | Runs | One run, one thread |
 |---|---|---|
@@ -214,11 +215,11 @@ is met and the CPU budget is not; it stays on signoff/pending after three attemp
 | `pulse_fs_20us` | 3 corners and 20 mismatch samples | 82 s |
 | `power_up` | 3 corners, 300 us of power-on reset with the clock stopped | 145 s at ss |
 | `model` | a 20 us pulse and block runs, 3 corners | 201 CPU-s at tt, as printed |
-| drocal_core DRC, LVS, extraction | one each | 33.5, 9.2 and 8.4 min of wall time in the run of f1b6aca |
+| drocal_core DRC, LVS, extraction | one each | 22.3, 5.2 and 4.6 min of wall time in the run of bb457ca |
 
 The pulse times are direct ngspice runs of the CI run's decks at tt (ss for `power_up`),
-three at once on the machine; with eight runs at once each takes about a third more CPU
-time. The ripple on VDD runs through the 21 us before START as well, so the start-up wait
+three at once, made before the run of bb457ca and not measured again on its machine;
+with eight runs at once each takes about a third more CPU time. The ripple on VDD runs through the 21 us before START as well, so the start-up wait
 costs a rippled pulse 30 s and an unrippled one 3 s. The ripple bench's 48 pulses are a third or more
 of the whole. A run ends at the anodic bound (CW + TMO clocks), so a pulse whose
 comparator misses its stop is still measured whole.

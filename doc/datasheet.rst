@@ -355,7 +355,7 @@ specification's rows hold its magnitude.
      -
      - uA
      - ``idle``, extracted core
-   * - Electrode current outside the VHV ramp, VDD absent or ramping included, 10 us ramps in both orders, tt
+   * - Electrode current with VDD absent, through a 10 us VDD ramp and with both supplies up, both orders, tt
      -
      -
      - 0.995

@@ -493,9 +493,9 @@ Open
   samples a mean of +1.28 %, a sigma of 7.54 % and a worst of 18.4 %. At code 2 and
   20 us, 1 mV at the comparator is 13.8 % of the charge, so the comparator's 0.465 mV
   sigma alone gives about 6.4 %. The specification's mismatch row is taken at full
-  scale, and a code-2 pulse has no row of its own. These ``make lowcode`` figures come
-  from before the bias resistors changed to n-diffusion (see Bias), and it has not been
-  run since, so no code-2 mismatch figure of the present design is on record.
+  scale, and a code-2 pulse has no row of its own. These figures come from before the
+  bias resistors changed to n-diffusion (see Bias). ``make lowcode`` has not been run
+  since, so no code-2 mismatch figure of the present design is on record.
 - **VH - SUM drift on the extracted core.** -0.199 mV at ff on the 20 us pulse and
   -0.127 mV on the 50 us pulse at ff with high-resistance passives, against 0.1 mV,
   read on the stop latch's edge. Read before the trip, the first drawn core gave -0.171
